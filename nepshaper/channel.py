@@ -1,0 +1,140 @@
+"""Transistor-level runs of the whole channel: captures, noise and loop gain."""
+
+import math
+
+import numpy as np
+
+from nepshaper.sim import (BOLTZMANN, ELECTRON, Run, Setup, SimulationError, charge_pulses,
+                           logic_edges, pwl)
+
+TOP = ("xdut IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL CMON VDD 0 "
+       "nepshaper")
+FIXTURE = ".include benches/fixture.spice"
+CMON_STRAY = "ccmon CMON 0 4p\nrcmon CMON 0 1g"
+TRANSIENT = ".option method=gear reltol=1e-4"
+
+
+def cal_line(events, vdd):
+    return f"vcal cal_drive 0 {pwl(logic_edges(events, vdd))}\nrcal cal_drive CAL 1k"
+
+
+def detector_line(events):
+    return f"iq 0 IN {pwl(charge_pulses(events))}"
+
+
+class Channel:
+    """The channel at one corner, seen through its pins as a production tester would."""
+
+    cmon_current_a = 2e-6
+    cal_step_v = 0.2
+    settle_s = 3e-6
+    record_s = 12e-6
+
+    def __init__(self, corner, cdet=5e-12):
+        self.corner = corner
+        self.cdet = cdet
+        self.runs = 0
+
+    def _run(self, name):
+        self.runs += 1
+        return Run(self.corner, f"{name}_{self.runs:02d}")
+
+    def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9):
+        run = self._run(name)
+        text = run.deck("\n".join([TOP, FIXTURE, body, TRANSIENT]),
+                        f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
+                        f"wrdata {name}.txt {' '.join(probes)}",
+                        setup.params(self.corner), f"{name} at {self.corner.name}")
+        run.simulate(text)
+        return run.table(f"{name}.txt")
+
+    def ramp_cmon(self, select):
+        from nepshaper.measure import Capture
+
+        start = 1e-6
+        setup = Setup(cal_high=0.5, cal_low=0.3)
+        current = pwl([(0, 0), (start, 0), (start + 5e-9, self.cmon_current_a)])
+        body = "\n".join([f"vcal CAL 0 {self.corner.vdd if select else 0}",
+                          f"icmon 0 CMON {current}", CMON_STRAY, "iq 0 IN 0"])
+        table = self.transient("cmon", setup, body, start + 2e-6, ["v(CMON)"])
+        return Capture(table["time"], table["v(CMON)"], start)
+
+    def pulse(self, tau_code, gain_code):
+        from nepshaper.measure import Capture
+
+        start = self.settle_s
+        setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet,
+                      cal_low=0.3, cal_high=0.3 + self.cal_step_v)
+        body = "\n".join([cal_line([(start, 1)], self.corner.vdd), CMON_STRAY, "iq 0 IN 0"])
+        table = self.transient("pulse", setup, body, start + self.record_s, ["v(OUT)"])
+        return Capture(table["time"], table["v(OUT)"], start)
+
+    def detector(self, charge, tau_code, gain_code, record=None, probes=("v(OUT)",), vdd=None):
+        """OUT after one detector charge (coulomb) with both codes held."""
+        from nepshaper.measure import Capture
+
+        start = self.settle_s
+        setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet, vdd=vdd)
+        body = "\n".join(["vcal CAL 0 0", CMON_STRAY, detector_line([(start, charge)])])
+        stop = start + (record or self.record_s)
+        maxstep = 20e-9 if stop < 50e-6 else 100e-9
+        table = self.transient("detector", setup, body, stop, list(probes), maxstep=maxstep)
+        return Capture(table["time"], table["v(OUT)"], start), table
+
+    def noise(self, tau_code, gain_code, low=10.0, high=100e6):
+        """Output noise in V rms over [low, high], with the leakage shot noise."""
+        run = self._run("noise")
+        shot = 2 * BOLTZMANN * (self.corner.temp + 273.15) / (ELECTRON * 100e-12)
+        setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
+        body = "\n".join([TOP, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN dc 0 ac 1",
+                          f"rshot IN shot {shot:.6g}", "cshot shot 0 1"])
+        control = (f"noise v(OUT) iq dec 20 {low:g} {high:g}\n"
+                   "setplot noise2\nprint onoise_total\n"
+                   "setplot noise1\nwrdata noise.txt onoise_spectrum")
+        text = run.deck(body, control, setup.params(self.corner), f"noise at {self.corner.name}")
+        log = run.simulate(text)
+        from nepshaper.sim import parse_prints
+
+        values = parse_prints(log)
+        if "onoise_total" not in values:
+            raise SimulationError("noise: no onoise_total in the log")
+        return values["onoise_total"], run.table("noise.txt")
+
+
+LOOPS = {
+    "csa": {"IN": "IN", "FB": "fb", "SUM1": "sum1", "INM1": "sum1", "SUM2": "sum2", "INM2": "sum2"},
+    "sh1": {"IN": "IN", "FB": "IN", "SUM1": "sum1", "INM1": "inm1", "SUM2": "sum2", "INM2": "sum2"},
+    "sh2": {"IN": "IN", "FB": "IN", "SUM1": "sum1", "INM1": "sum1", "SUM2": "sum2", "INM2": "inm2"},
+}
+OPENED = {"csa": ("IN", "fb"), "sh1": ("inm1", "sum1"), "sh2": ("inm2", "sum2")}
+PINS = ["IN", "FB", "SUM1", "INM1", "SUM2", "INM2"]
+
+
+def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
+    """Return ratio of one loop of chan, opened at its pin pair.
+
+    The loop is probed by voltage and by current injection at the same point and the two are
+    combined, so the loading of either side of the break needs no model.
+    """
+    amplifier, network = OPENED[loop]
+    nodes = " ".join(LOOPS[loop][pin] for pin in PINS)
+    chan = (f"xdut {nodes} OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 "
+            "CAL VCALH VCALL CMON VDD 0 chan")
+    run = Run(corner, f"loop_{loop}_{gain_code}")
+    setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=cdet)
+    body = "\n".join([chan, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN 0",
+                      f"vprobe {amplifier} {network} dc 0 ac 1", f"iprobe 0 {amplifier} dc 0 ac 0"])
+    control = "\n".join([
+        "ac dec 40 1k 10g",
+        f"let tv = -v({network})/v({amplifier})",
+        "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
+        "ac dec 40 1k 10g",
+        "let ti = i(vprobe)/(1 - i(vprobe))",
+        "let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)",
+        "let loop_re = real(loop)", "let loop_im = imag(loop)",
+        "wrdata loop.txt loop_re loop_im"])
+    text = run.deck(body, control, setup.params(corner), f"{loop} loop at {corner.name}")
+    run.simulate(text)
+    table = run.table("loop.txt")
+    frequency = table[next(iter(table))]
+    return frequency, table["loop_re"] + 1j * table["loop_im"]
