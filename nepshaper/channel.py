@@ -1,15 +1,17 @@
 """Transistor-level runs of the whole channel: captures, noise and loop gain."""
 
 import math
+import re
 
 import numpy as np
 
-from nepshaper.sim import (BOLTZMANN, ELECTRON, Run, Setup, SimulationError, charge_pulses,
+from nepshaper.sim import (BOLTZMANN, ELECTRON, ROOT, Run, Setup, SimulationError, charge_pulses,
                            logic_edges, pwl)
 
 TOP = ("xdut IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL CMON VDD 0 "
        "nepshaper")
 FIXTURE = ".include benches/fixture.spice"
+INNER = {"OUT": "v(OUT)", "OUTP": "v(xdut.xchan.outp)", "VREF1": "v(xdut.xchan.vref1)"}
 CMON_STRAY = "ccmon CMON 0 4p\nrcmon CMON 0 1g"
 TRANSIENT = ".option method=gear reltol=1e-4"
 
@@ -39,9 +41,9 @@ class Channel:
         self.runs += 1
         return Run(self.corner, f"{name}_{self.runs:02d}")
 
-    def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9):
+    def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9, fixture=FIXTURE):
         run = self._run(name)
-        text = run.deck("\n".join([TOP, FIXTURE, body, TRANSIENT]),
+        text = run.deck("\n".join([TOP, fixture, body, TRANSIENT]),
                         f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
                         f"wrdata {name}.txt {' '.join(probes)}",
                         setup.params(self.corner), f"{name} at {self.corner.name}")
@@ -80,6 +82,54 @@ class Channel:
         maxstep = 20e-9 if stop < 50e-6 else 100e-9
         table = self.transient("detector", setup, body, stop, list(probes), maxstep=maxstep)
         return Capture(table["time"], table["v(OUT)"], start), table
+
+    def detector_then_injection(self, charge, delay, tau_code, gain_code):
+        """OUT after a detector charge at settle_s and a test injection delay later."""
+        from nepshaper.measure import Capture
+
+        start = self.settle_s
+        setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet,
+                      cal_low=0.3, cal_high=0.3 + self.cal_step_v)
+        body = "\n".join([cal_line([(start + delay, 1)], self.corner.vdd), CMON_STRAY,
+                          detector_line([(start, charge)])])
+        table = self.transient("channel", setup, body, start + delay + self.record_s, ["v(OUT)"],
+                               maxstep=100e-9)
+        return Capture(table["time"], table["v(OUT)"], start), table
+
+    def operating_point(self, gain_code=8, tau_code=3):
+        """OUT, OUTP and VREF1 at the operating point of the idle channel."""
+        from nepshaper.sim import parse_prints
+
+        run = self._run("op")
+        setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
+        body = "\n".join([TOP, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN 0"])
+        control = "op\nprint " + " ".join(INNER.values())
+        log = run.simulate(run.deck(body, control, setup.params(self.corner),
+                                    f"operating point at {self.corner.name}"))
+        values = parse_prints(log)
+        missing = [net for net, probe in INNER.items() if probe.lower() not in values]
+        if missing:
+            raise SimulationError(f"operating point: {', '.join(missing)} not printed")
+        return {net: values[probe.lower()] for net, probe in INNER.items()}
+
+    def startup(self, charge, pulse_at, ramp=10e-6, gain_code=8, tau_code=3):
+        """Supply and code lines ramp up from zero after 1 us; a detector charge follows at
+        pulse_at. Returns the nets up to the charge, and OUT around it."""
+        from nepshaper.measure import Capture
+
+        begin = 1e-6
+        setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
+        fixture = (ROOT / "benches/fixture.spice").read_text()
+        fixture = re.sub(r" 0 \{(vdd[^}]*)\}",
+                         lambda match: f" 0 pwl(0 0 {begin:g} 0 {begin + ramp:g} {{{match.group(1)}}})",
+                         fixture)
+        body = "\n".join(["vcal CAL 0 0", CMON_STRAY, detector_line([(pulse_at, charge)])])
+        table = self.transient("startup", setup, body, pulse_at + self.record_s,
+                               list(INNER.values()), step=20e-9, maxstep=500e-9, fixture=fixture)
+        time = table["time"]
+        before = time < pulse_at
+        nets = {net: Capture(time[before], table[probe][before], begin) for net, probe in INNER.items()}
+        return nets, Capture(time, table["v(OUT)"], pulse_at)
 
     def noise(self, tau_code, gain_code, low=10.0, high=100e6):
         """Output noise in V rms over [low, high], with the leakage shot noise."""

@@ -48,6 +48,24 @@ class Corner:
                 raise SimulationError(f"missing {path}")
         return corner
 
+    def at_trim(self, vdd=1.2, temp=27.0):
+        """The same process and sample at the trim condition."""
+        lines = []
+        for line in self.header.read_text().splitlines():
+            word = line.split()[0].lower() if line.split() else ""
+            if word == ".temp":
+                line = f".temp {temp:g}"
+            elif word == ".param" and line.replace(" ", "").lower().startswith(".paramvdd="):
+                line = f".param vdd={vdd:g}"
+            lines.append(line)
+        folder = self.workdir / "trim_condition"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text("\n".join(lines) + "\n")
+        return Corner(name=f"{self.name} trimmed at {vdd:g} V and {temp:g} C", process=self.process,
+                      vdd=vdd, temp=temp, header=header, netlist=self.netlist, workdir=folder,
+                      seed=self.seed)
+
     @property
     def thermal_voltage(self):
         return BOLTZMANN * (self.temp + 273.15) / ELECTRON
@@ -79,7 +97,7 @@ class Setup:
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
 
 
 def charge_pulses(events, width=10e-9, edge=2e-9):
@@ -134,9 +152,12 @@ class Run:
             raise SimulationError(f"{self.name}: ngspice timed out") from error
         log = result.stdout + result.stderr
         (self.folder / f"{self.name}.log").write_text(log)
+        pattern = r"\berror\b|fatal|timestep too small|aborted|non-increasing"
+        # a singular first matrix is a failure only when gmin stepping did not recover it
+        if "stepping completed" not in log:
+            pattern += "|singular"
         problems = [line for line in log.splitlines()
-                    if re.search(r"\berror\b|fatal|singular|timestep too small|aborted", line, re.I)
-                    and "no error" not in line.lower()]
+                    if re.search(pattern, line, re.I) and "no error" not in line.lower()]
         if result.returncode != 0 or problems:
             raise SimulationError(f"{self.name}: ngspice failed in {self.folder}: "
                                   + "; ".join(problems[:5] or [f"exit {result.returncode}"]))

@@ -135,6 +135,14 @@ def _gain(session, tau_code, target_mv_fc):
     return nearest_code(measured, target_mv_fc)
 
 
+def trim_tau(bench, target_tpeak_us=1.00, delay_us=0.01):
+    """Only the time-constant step, for captures whose gain is not needed."""
+    session = _Session(bench, 1.0)
+    session.captures = 0
+    code = _tau(session, target_tpeak_us, delay_us)
+    return code, session.points[(code, GAIN_START)].tpeak_us
+
+
 def trim(bench, target_tpeak_us=1.00, target_gain_mv_fc=10.0, delay_us=0.01, ramp_window_s=None):
     """Run the trim through bench and return the chosen codes with every measurement."""
     low, high, cinj, cal_step = _injector(bench, ramp_window_s)

@@ -1,0 +1,187 @@
+"""Command benches of the channel, run by signoff at one corner or mismatch sample."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from nepshaper import measure
+from nepshaper.channel import Channel, loop_gain
+from nepshaper.measure import Capture, MeasurementError
+from nepshaper.sim import Corner, SimulationError
+from nepshaper.trim import GAIN_START, TAU_START, TrimError, trim, trim_tau
+
+FULL_SCALE_FC = 50.0
+GAIN_CHARGE_FC = 20.0
+LINEARITY_FC = (2.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0)
+LOOP_CODES = (0, 8, 15)
+ELECTRON_FC = 1.602176634e-4
+
+
+def report(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def optional_code(text):
+    """A code from the row, or None where the row sets none."""
+    if not text:
+        return None
+    return int(text)
+
+
+def capacitance(text):
+    if not text:
+        return 5e-12
+    scale = {"p": 1e-12, "f": 1e-15, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def trimmed(corner, cdet=5e-12):
+    """Trim at 1.2 V and 27 C with the corner's process, as production test does."""
+    result = trim(Channel(corner.at_trim(), cdet))
+    report("gain_code", result.gain_code)
+    report("tau_code", result.tau_code)
+    report("cinj_ff", result.cinj_ff)
+    report("test_gain_mv_fc", result.gain_mv_fc)
+    report("gain_pretrim_mv_fc", result.gain_pretrim_mv_fc)
+    report("trim_captures", result.captures)
+    return result
+
+
+def gain_at(channel, tau_code, gain_code, charge_fc=GAIN_CHARGE_FC):
+    capture, _ = channel.detector(charge_fc * 1e-15, tau_code, gain_code)
+    found = measure.peak(capture)
+    return found.amplitude_v * 1e3 / charge_fc, found
+
+
+# benches
+
+def bench_channel(corner, args):
+    """Detector charge, then one test injection 300 us later, middle codes."""
+    channel = Channel(corner)
+    capture, table = channel.detector_then_injection(GAIN_CHARGE_FC * 1e-15, 300e-6,
+                                                     TAU_START, GAIN_START)
+    found = measure.peak(capture, window_s=20e-6)
+    report("gain_mv_fc", found.amplitude_v * 1e3 / GAIN_CHARGE_FC)
+    report("tpeak_us", found.peaking_time_s * 1e6)
+    injected = Capture(capture.t, capture.v, capture.t0 + 300e-6)
+    test = measure.peak(injected, window_s=20e-6, baseline_window_s=5e-6)
+    report("selftest_mv", test.amplitude_v * 1e3)
+    np.savetxt(corner.workdir / "channel_out.txt", np.column_stack([table["time"], table["v(OUT)"]]),
+               header="time v(OUT)", comments="")
+
+
+def bench_trim(corner, args):
+    result = trimmed(corner)
+    gain, _ = gain_at(Channel(corner), result.tau_code, result.gain_code)
+    report("gain_mv_fc", gain)
+
+
+def bench_pulse(corner, args):
+    code = optional_code(args.code)
+    if code is None:
+        result = trimmed(corner)
+        code, tau_code = result.gain_code, result.tau_code
+    else:
+        tau_code, _ = trim_tau(Channel(corner.at_trim()))
+        report("tau_code", tau_code)
+    report("code", code)
+    channel = Channel(corner)
+    capture, _ = channel.detector(FULL_SCALE_FC * 1e-15, tau_code, code, record=300e-6)
+    found = measure.peak(capture, window_s=20e-6)
+    report("peak_mv", found.amplitude_v * 1e3)
+    report("tpeak_us", found.peaking_time_s * 1e6)
+    report("undershoot_pct", measure.undershoot_pct(capture, window_s=300e-6), 4)
+
+
+def bench_linearity(corner, args):
+    result = trimmed(corner)
+    channel = Channel(corner)
+    amplitudes = []
+    for charge in LINEARITY_FC:
+        capture, _ = channel.detector(charge * 1e-15, result.tau_code, result.gain_code)
+        amplitudes.append(measure.peak(capture, window_s=20e-6).amplitude_v)
+    line = measure.linearity(LINEARITY_FC, amplitudes)
+    report("gain_mv_fc", line.gain_mv_fc)
+    report("offset_mv", line.offset_mv, 3)
+    report("inl_pct", line.inl_pct, 3)
+
+
+def bench_noise(corner, args):
+    result = trimmed(corner)
+    channel = Channel(corner)
+    gain, _ = gain_at(channel, result.tau_code, result.gain_code)
+    rms_v, _ = channel.noise(result.tau_code, result.gain_code)
+    report("noise_uv", rms_v * 1e6)
+    report("enc_e", rms_v * 1e3 / (gain * ELECTRON_FC), 4)
+
+
+def loop_bench(loop):
+    def bench(corner, args):
+        cdet = capacitance(args.cdet)
+        margins = {}
+        for code in LOOP_CODES:
+            frequency, gain = loop_gain(corner, loop, code, cdet)
+            found = measure.phase_margin(frequency, gain)
+            margins[f"code{code}"] = found.phase_margin_deg
+            report(f"pm_code{code}_deg", found.phase_margin_deg, 4)
+            report(f"unity_code{code}_mhz", found.unity_gain_hz / 1e6, 4)
+        _, worst = measure.worst(margins)
+        report("pm_deg", worst, 4)
+    return bench
+
+
+def bench_startup(corner, args):
+    """Supply ramp, then the time at which OUT, OUTP and VREF1 all rest within 10 mV of
+    their operating point, at 1 and 10 pF, then one charge that must give a normal pulse."""
+    times = {}
+    for cdet in (1e-12, 10e-12):
+        label = f"{cdet * 1e12:.0f}p"
+        channel = Channel(corner, cdet)
+        operating = channel.operating_point()
+        captures, pulse = channel.startup(GAIN_CHARGE_FC * 1e-15, 1.2e-3)
+        nets = list(captures)
+        settled = measure.settling_time([captures[net] for net in nets], 10e-3,
+                                        [operating[net] for net in nets])
+        times[label] = settled
+        report(f"settle_{label}_us", settled * 1e6)
+        found = measure.peak(pulse, window_s=20e-6, baseline_window_s=5e-6)
+        gain = found.amplitude_v * 1e3 / GAIN_CHARGE_FC
+        report(f"pulse_{label}_mv_fc", gain)
+        if not 8.0 <= gain <= 12.0:
+            raise MeasurementError(f"no normal pulse after start-up at {label}: {gain:.3g} mV/fC")
+    _, worst = measure.worst(times, lowest=False)
+    report("settle_us", worst * 1e6)
+
+
+BENCHES = {
+    "channel": bench_channel,
+    "trim": bench_trim,
+    "pulse": bench_pulse,
+    "linearity": bench_linearity,
+    "noise": bench_noise,
+    "csa_loop": loop_bench("csa"),
+    "sh1_loop": loop_bench("sh1"),
+    "sh2_loop": loop_bench("sh2"),
+    "startup": bench_startup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nepshaper.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--code", default=os.environ.get("SIGNOFF_CODE"))
+    parser.add_argument("--cdet", default=os.environ.get("SIGNOFF_CDET"))
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        BENCHES[args.bench](corner, args)
+    except (SimulationError, MeasurementError, TrimError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
