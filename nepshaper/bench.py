@@ -112,9 +112,13 @@ def bench_noise(corner, args):
     result = trimmed(corner)
     channel = Channel(corner)
     gain, _ = gain_at(channel, result.tau_code, result.gain_code)
-    rms_v, _ = channel.noise(result.tau_code, result.gain_code)
+    rms_v, parts = channel.noise(result.tau_code, result.gain_code)
+    per_electron_v = gain * ELECTRON_FC * 1e-3
+    (corner.workdir / "noise_parts.txt").write_text("".join(
+        f"{name} {value / per_electron_v:.4g}\n"
+        for name, value in sorted(parts.items(), key=lambda item: -item[1])))
     report("noise_uv", rms_v * 1e6)
-    report("enc_e", rms_v * 1e3 / (gain * ELECTRON_FC), 4)
+    report("enc_e", rms_v / per_electron_v, 4)
 
 
 def loop_bench(loop):

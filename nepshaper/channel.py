@@ -24,6 +24,28 @@ def detector_line(events):
     return f"iq 0 IN {pwl(charge_pulses(events))}"
 
 
+def device_noise(log):
+    """Output noise (V rms) of each device, summed over its generators.
+
+    The devices' own totals are left out, because those of the PSP devices read wrong. A
+    generator that ngspice lists twice is counted each time.
+    """
+    lines = re.findall(r"^onoise_total_(\S+) = (\S+)$", log, re.M)
+    names = {name for name, _ in lines}
+    bases = {name[:index] for name in names for index in range(1, len(name))
+             if name[index] == "_" and name[:index] in names}
+    power = {}
+    for name, value in lines:
+        if name in bases:
+            continue
+        device = next((name[:index] for index in range(len(name) - 1, 0, -1)
+                       if name[index] == "_" and name[:index] in bases), None)
+        if device is None:
+            device = re.sub(r"_(thermal|1overf)$", "", name)
+        power[device] = power.get(device, 0.0) + float(value) ** 2
+    return {device: math.sqrt(total) for device, total in power.items()}
+
+
 class Channel:
     """The channel at one corner, seen through its pins as a production tester would."""
 
@@ -138,9 +160,9 @@ class Channel:
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
         body = "\n".join([TOP, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN dc 0 ac 1",
                           f"rshot IN shot {shot:.6g}", "cshot shot 0 1"])
-        control = (f"noise v(OUT) iq dec 20 {low:g} {high:g}\n"
-                   "setplot noise2\nprint onoise_total\n"
-                   "setplot noise1\nwrdata noise.txt onoise_spectrum")
+        # a summary interval past the last point makes ngspice keep each device's total
+        control = (f"noise v(OUT) iq dec 20 {low:g} {high:g} 100000\n"
+                   "setplot noise2\nprint all")
         text = run.deck(body, control, setup.params(self.corner), f"noise at {self.corner.name}")
         log = run.simulate(text)
         from nepshaper.sim import parse_prints
@@ -148,7 +170,9 @@ class Channel:
         values = parse_prints(log)
         if "onoise_total" not in values:
             raise SimulationError("noise: no onoise_total in the log")
-        return values["onoise_total"], run.table("noise.txt")
+        return values["onoise_total"], device_noise(log)
+
+        return values["onoise_total"], parts
 
 
 LOOPS = {
