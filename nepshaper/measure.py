@@ -6,6 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9}
+FLAT_TOP = 0.002
+FLAT_SHARE = 0.3
 
 
 class MeasurementError(ValueError):
@@ -147,6 +149,10 @@ def peak(capture, polarity=-1, window_s=None, baseline_window_s=None, min_amplit
     amplitude = float(u[index])
     opposite = float(np.max(-u[search]))
 
+    if max(amplitude, opposite) < min_amplitude_v:
+        raise MeasurementError(
+            f"no pulse: largest excursion {max(amplitude, opposite) * 1e3:.3g} mV is below "
+            f"{min_amplitude_v * 1e3:.3g} mV")
     if opposite > amplitude:
         raise MeasurementError(
             f"wrong polarity: the largest excursion ({opposite * 1e3:.3g} mV) is opposite to the expected pulse")
@@ -157,6 +163,13 @@ def peak(capture, polarity=-1, window_s=None, baseline_window_s=None, min_amplit
         raise MeasurementError("the pulse is clipped: its extreme is the last sample of the window")
     if index == 0:
         raise MeasurementError("the extreme is the first sample of the record")
+
+    # a smooth top stays within 0.2% of the peak for about a tenth of the peaking time
+    top = np.flatnonzero(u[search] >= amplitude * (1 - FLAT_TOP))
+    flat_s = t[search[top[-1]]] - t[search[top[0]]]
+    if flat_s > FLAT_SHARE * (t[index] - t0):
+        raise MeasurementError(
+            f"the pulse is clipped: it stays within {FLAT_TOP:.1%} of its extreme for {flat_s * 1e9:.4g} ns")
 
     time, amplitude = _vertex(t, u, index)
     return Peak(float(amplitude), float(time), float(time - t0), level)
@@ -216,7 +229,10 @@ def phase_margin(freq_hz, loop_gain, inverted=False):
     _increasing(freq, "frequency")
     if loop_gain is None:
         raise MeasurementError("loop gain is missing")
-    gain = np.asarray(loop_gain, dtype=complex)
+    try:
+        gain = np.asarray(loop_gain, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasurementError("loop gain is not numeric") from None
     if gain.shape != freq.shape:
         raise MeasurementError(f"loop gain has shape {gain.shape}, frequency {freq.shape}")
     if not np.all(np.isfinite(gain)) or np.any(gain == 0):
@@ -230,19 +246,21 @@ def phase_margin(freq_hz, loop_gain, inverted=False):
     if gain[0].real <= 0:
         raise MeasurementError(
             "low-frequency loop gain is not positive-real, the probe may return -T (use inverted)")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
+    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1)) + 1
+    if falls.size == 0:
         raise MeasurementError("the loop gain never falls below 1")
 
-    # crossing by interpolation in log |T| against log f
-    k = int(below[0])
-    log_f = np.log10(freq[k - 1:k + 1])
-    log_t = np.log10(magnitude[k - 1:k + 1])
-    fraction = log_t[0] / (log_t[0] - log_t[1])
+    # every fall through 1 counts, by interpolation in log |T| against log f
     phase = np.unwrap(np.angle(gain))
-    crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    unity = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
-    return LoopMargin(float(180.0 + np.degrees(crossing_phase)), float(unity))
+    margins = []
+    for k in falls:
+        log_f = np.log10(freq[k - 1:k + 1])
+        log_t = np.log10(magnitude[k - 1:k + 1])
+        fraction = log_t[0] / (log_t[0] - log_t[1])
+        crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+        unity = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+        margins.append(LoopMargin(float(180.0 + np.degrees(crossing_phase)), float(unity)))
+    return min(margins, key=lambda margin: margin.phase_margin_deg)
 
 
 def worst(runs, lowest=True):
