@@ -2,12 +2,13 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
 
 from nepshaper import measure
-from nepshaper.channel import Channel, loop_gain
+from nepshaper.channel import RESET, Channel, loop_gain
 from nepshaper.measure import Capture, MeasurementError
 from nepshaper.sim import Corner, SimulationError
 from nepshaper.trim import GAIN_START, TAU_START, TrimError, trim, trim_tau
@@ -16,6 +17,11 @@ FULL_SCALE_FC = 50.0
 GAIN_CHARGE_FC = 20.0
 LINEARITY_FC = (2.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0)
 LOOP_CODES = (0, 8, 15)
+SUPPLIES_V = (1.08, 1.2, 1.32)
+BASELINE_SHARE = 0.7
+V1 = "v(xdut.xchan.v1)"
+OUTP = "v(xdut.xchan.outp)"
+BLOCKS = ("csa", "stage1", "stage2", "bias", "trim", "inj")
 ELECTRON_FC = 1.602176634e-4
 
 
@@ -88,9 +94,12 @@ def bench_pulse(corner, args):
         report("tau_code", tau_code)
     report("code", code)
     channel = Channel(corner)
-    capture, _ = channel.detector(FULL_SCALE_FC * 1e-15, tau_code, code, record=300e-6)
+    capture, table = channel.detector(FULL_SCALE_FC * 1e-15, tau_code, code, record=300e-6,
+                                      probes=("v(OUT)", V1, OUTP))
     found = measure.peak(capture, window_s=20e-6)
     report("peak_mv", found.amplitude_v * 1e3)
+    report("v1_headroom_mv", (corner.vdd - float(np.max(table[V1]))) * 1e3, 4)
+    report("outp_min_v", float(np.min(table[OUTP])), 4)
     report("tpeak_us", found.peaking_time_s * 1e6)
     report("undershoot_pct", measure.undershoot_pct(capture, window_s=300e-6), 4)
 
@@ -99,10 +108,14 @@ def bench_linearity(corner, args):
     result = trimmed(corner)
     channel = Channel(corner)
     amplitudes = []
+    lowest = []
     for charge in LINEARITY_FC:
-        capture, _ = channel.detector(charge * 1e-15, result.tau_code, result.gain_code)
+        capture, table = channel.detector(charge * 1e-15, result.tau_code, result.gain_code,
+                                          probes=("v(OUT)", OUTP))
         amplitudes.append(measure.peak(capture, window_s=20e-6).amplitude_v)
+        lowest.append(float(np.min(table[OUTP])))
     line = measure.linearity(LINEARITY_FC, amplitudes)
+    report("outp_min_v", min(lowest), 4)
     report("gain_mv_fc", line.gain_mv_fc)
     report("offset_mv", line.offset_mv, 3)
     report("inl_pct", line.inl_pct, 3)
@@ -112,12 +125,18 @@ def bench_noise(corner, args):
     result = trimmed(corner)
     channel = Channel(corner)
     gain, _ = gain_at(channel, result.tau_code, result.gain_code)
-    rms_v, parts = channel.noise(result.tau_code, result.gain_code)
+    rms_v, parts, generators = channel.noise(result.tau_code, result.gain_code)
     per_electron_v = gain * ELECTRON_FC * 1e-3
     (corner.workdir / "noise_parts.txt").write_text("".join(
         f"{name} {value / per_electron_v:.4g}\n"
         for name, value in sorted(parts.items(), key=lambda item: -item[1])))
     report("noise_uv", rms_v * 1e6)
+    for block in BLOCKS:
+        share = sum(value ** 2 for name, value in parts.items() if f".xchan.x{block}." in name)
+        report(f"enc_{block}_e", np.sqrt(share) / per_electron_v, 4)
+    flicker = sum(value ** 2 for name, value in generators.items()
+                  if re.search(r"\.xcsa\.xm1[ab]\..*_flicker$", name))
+    report("enc_input_flicker_e", np.sqrt(flicker) / per_electron_v, 4)
     report("enc_e", rms_v / per_electron_v, 4)
 
 
@@ -159,6 +178,23 @@ def bench_startup(corner, args):
     report("settle_us", worst * 1e6)
 
 
+def bench_dc(corner, args):
+    """Reset drop and replica level at the corner, and the output baseline over the supply."""
+    operating = Channel(corner).operating_point(extra={"IN": "v(IN)", "RESET": RESET})
+    report("in_outp_mv", (operating["IN"] - operating["OUTP"]) * 1e3, 4)
+    report("in_vref1_mv", (operating["IN"] - operating["VREF1"]) * 1e3, 4)
+    report("reset_current_na", abs(operating["RESET"]) * 1e9, 4)
+    errors = {}
+    for vdd in SUPPLIES_V:
+        label = f"{vdd:.2f}v".replace(".", "p")
+        supplied = corner.at_trim(vdd=vdd, temp=corner.temp, folder=f"supply_{label}")
+        out = Channel(supplied).operating_point()["OUT"]
+        errors[label] = abs(out - BASELINE_SHARE * vdd) * 1e3
+        report(f"out_{label}_v", out, 5)
+    _, worst = measure.worst(errors, lowest=False)
+    report("baseline_error_mv", worst, 4)
+
+
 BENCHES = {
     "channel": bench_channel,
     "trim": bench_trim,
@@ -169,6 +205,7 @@ BENCHES = {
     "sh1_loop": loop_bench("sh1"),
     "sh2_loop": loop_bench("sh2"),
     "startup": bench_startup,
+    "dc": bench_dc,
 }
 
 

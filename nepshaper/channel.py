@@ -12,6 +12,7 @@ TOP = ("xdut IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL
        "nepshaper")
 FIXTURE = ".include benches/fixture.spice"
 INNER = {"OUT": "v(OUT)", "OUTP": "v(xdut.xchan.outp)", "VREF1": "v(xdut.xchan.vref1)"}
+RESET = "@n.xdut.xchan.xcsa.xmf.nsg13_lv_pmos[ids]"
 CMON_STRAY = "ccmon CMON 0 4p\nrcmon CMON 0 1g"
 TRANSIENT = ".option method=gear reltol=1e-4"
 
@@ -24,8 +25,9 @@ def detector_line(events):
     return f"iq 0 IN {pwl(charge_pulses(events))}"
 
 
-def device_noise(log):
-    """Output noise (V rms) of each device, summed over its generators.
+def device_noise(log, generators=False):
+    """Output noise (V rms) of each device, summed over its generators, or of each
+    generator.
 
     The devices' own totals are left out, because those of the PSP devices read wrong. A
     generator that ngspice lists twice is counted each time.
@@ -42,7 +44,8 @@ def device_noise(log):
                        if name[index] == "_" and name[:index] in bases), None)
         if device is None:
             device = re.sub(r"_(thermal|1overf)$", "", name)
-        power[device] = power.get(device, 0.0) + float(value) ** 2
+        key = name if generators else device
+        power[key] = power.get(key, 0.0) + float(value) ** 2
     return {device: math.sqrt(total) for device, total in power.items()}
 
 
@@ -118,21 +121,23 @@ class Channel:
                                maxstep=100e-9)
         return Capture(table["time"], table["v(OUT)"], start), table
 
-    def operating_point(self, gain_code=8, tau_code=3):
-        """OUT, OUTP and VREF1 at the operating point of the idle channel."""
+    def operating_point(self, gain_code=8, tau_code=3, extra=None):
+        """OUT, OUTP and VREF1, and any extra probes by name, at the operating point of the
+        idle channel."""
         from nepshaper.sim import parse_prints
 
+        probes = dict(INNER, **(extra or {}))
         run = self._run("op")
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
         body = "\n".join([TOP, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN 0"])
-        control = "op\nprint " + " ".join(INNER.values())
+        control = "op\n" + "\n".join(f"print {probe}" for probe in probes.values())
         log = run.simulate(run.deck(body, control, setup.params(self.corner),
                                     f"operating point at {self.corner.name}"))
         values = parse_prints(log)
-        missing = [net for net, probe in INNER.items() if probe.lower() not in values]
+        missing = [net for net, probe in probes.items() if probe.lower() not in values]
         if missing:
             raise SimulationError(f"operating point: {', '.join(missing)} not printed")
-        return {net: values[probe.lower()] for net, probe in INNER.items()}
+        return {net: values[probe.lower()] for net, probe in probes.items()}
 
     def startup(self, charge, pulse_at, ramp=10e-6, gain_code=8, tau_code=3):
         """Supply and code lines ramp up from zero after 1 us; a detector charge follows at
@@ -170,7 +175,7 @@ class Channel:
         values = parse_prints(log)
         if "onoise_total" not in values:
             raise SimulationError("noise: no onoise_total in the log")
-        return values["onoise_total"], device_noise(log)
+        return values["onoise_total"], device_noise(log), device_noise(log, generators=True)
 
         return values["onoise_total"], parts
 

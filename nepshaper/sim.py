@@ -48,8 +48,9 @@ class Corner:
                 raise SimulationError(f"missing {path}")
         return corner
 
-    def at_trim(self, vdd=1.2, temp=27.0):
-        """The same process and sample at the trim condition."""
+    def at_trim(self, vdd=1.2, temp=27.0, folder="trim_condition"):
+        """The same process and sample at another supply and temperature, by default the
+        trim condition."""
         lines = []
         for line in self.header.read_text().splitlines():
             word = line.split()[0].lower() if line.split() else ""
@@ -58,7 +59,7 @@ class Corner:
             elif word == ".param" and line.replace(" ", "").lower().startswith(".paramvdd="):
                 line = f".param vdd={vdd:g}"
             lines.append(line)
-        folder = self.workdir / "trim_condition"
+        folder = self.workdir / folder
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text("\n".join(lines) + "\n")

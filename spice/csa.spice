@@ -24,24 +24,24 @@ xmp6 vfraw vpb VDD VDD sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u p
 xrf vfraw VSS VSS rppd w=0.5u l=88.2u b=0 $ 46 kohm sets the fold node to 0.23 v, just above the sink's saturation
 
 * cascode gain boost, holds the fold node at vfref
-xmbt bt vpb VDD VDD sg13_lv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ 10 ua tail
-xmb1 bm vfref bt VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ gm/id 20, area for flicker, pmos works at the low fold level
-xmb2 vcn F bt VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmb3 bm bm VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load, long for flicker
-xmb4 vcn bm VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbt bt vpb VDD VDD sg13_lv_pmos w=72u l=1u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ 40 ua tail, the boost pair's noise sits on the fold node
+xmb1 bm vfref bt VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 20 at 20 ua, area for flicker, pmos works at the low fold level
+xmb2 vcn F bt VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, long for flicker, wide enough to leave the pair 0.15 v
+xmb4 vcn bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * bias filters, the mirror ratios would carry the reference noise into the fold node
 xfn1 IBC VDD fn1 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 9 mohm
 xfn2 fn1 VDD fn2 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfn3 fn2 VDD vnb VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcfn vnb VSS cap_cmim w=115.4u l=115.4u $ 20 pf, corner near 1 khz, settles in under 1 ms
+xcfn vnb VSS cap_cmim w=163.3u l=163.3u $ 40 pf, the filter's own noise in band falls with its capacitance
 xfp1 vpb VSS fp1 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 30 mohm
 xfp2 fp1 VSS fp2 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfp3 fp2 VSS vpbf VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcfp vpbf VDD cap_cmim w=51.6u l=51.6u $ 4 pf
+xcfp vpbf VDD cap_cmim w=73u l=73u $ 8 pf
 xff1 vfraw VDD ff1 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 9 mohm
 xff2 ff1 VDD ff2 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xff3 ff2 VDD vfref VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcff vfref VSS cap_cmim w=51.6u l=51.6u $ 4 pf
+xcff vfref VSS cap_cmim w=89.4u l=89.4u $ 12 pf
 
 * feedback
 xcf FB OUTP cap_cmim w=12.9u l=12.9u $ 250 ff
