@@ -161,7 +161,7 @@ def bench_startup(corner, args):
     times = {}
     for cdet in (1e-12, 10e-12):
         label = f"{cdet * 1e12:.0f}p"
-        channel = Channel(corner, cdet)
+        channel = Channel(corner, cdet, prefix=f"cdet{label}_")
         operating = channel.operating_point()
         captures, pulse = channel.startup(GAIN_CHARGE_FC * 1e-15, 1.2e-3)
         nets = list(captures)

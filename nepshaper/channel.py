@@ -57,14 +57,15 @@ class Channel:
     settle_s = 3e-6
     record_s = 12e-6
 
-    def __init__(self, corner, cdet=5e-12):
+    def __init__(self, corner, cdet=5e-12, prefix=""):
         self.corner = corner
         self.cdet = cdet
+        self.prefix = prefix
         self.runs = 0
 
     def _run(self, name):
         self.runs += 1
-        return Run(self.corner, f"{name}_{self.runs:02d}")
+        return Run(self.corner, f"{self.prefix}{name}_{self.runs:02d}")
 
     def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9, fixture=FIXTURE):
         run = self._run(name)

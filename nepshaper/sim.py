@@ -139,6 +139,9 @@ class Run:
         lines = [f"* {title}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         lines += [f".include {ROOT / parent}" for parent in PARENTS]
         lines += [f".param {key}={value:.9g}" for key, value in params.items()]
+        # a 1 tohm shunt on every node keeps the first matrix regular; without it the
+        # operating point failed at ss_cold on inner nodes of the stage 1 resistors
+        lines += [".option rshunt=1e12"]
         lines += [body.strip(), ".control", "set num_threads=1", "set wr_singlescale",
                   "set wr_vecnames", "option numdgt=9", control.strip(), ".endc", ".end"]
         return "\n".join(lines) + "\n"
