@@ -4,7 +4,7 @@ Design review
 The plan of the channel was reviewed before design work by reading and hand calculation, and
 a second review of the plan added three cases (R1 to R3). Each finding is kept here with its
 fix and with the bench or run that covers it. Rows of the project's own sign-off configuration
-(``reset_drop``, ``baseline``, ``stage1_headroom``) carry the findings that have no row of the
+(``reset_drop``, ``baseline``, ``stage1_headroom``, ``cal_width``) carry the findings that have no row of the
 specification. Where no test exists yet the entry says so, and the item is listed in
 ``signoff/pending``.
 
@@ -77,15 +77,17 @@ specification. Where no test exists yet the entry says so, and the item is liste
        falling edge.
      - The switch pair holds the injector node at VCALL or VCALH. The trim keeps CAL high
        through each capture.
-     - ``noise`` bench with the injector attached and CAL low (3 e). The comparison of CAL
-       widths of 2 µs and 100 µs has not been run yet.
+     - ``noise`` bench with the injector attached and CAL low (3 e), and the ``cal_width``
+       bench at every corner, row ``cal_width``: a test pulse 20 µs after one whose CAL was
+       high for 2 µs differs by at most 0.5 % from one after 100 µs (0.005 % at tt).
    * - DR10
      - minor
      - The ideal chain at code 8 sits too low, so the slow corner needs the end of the trim
        range.
      - Ideal chain at code 8 about 4 % above 10 mV/fC.
-     - ``trim`` bench at ss_cold prints the code and ``gain_pretrim_mv_fc``. The run at
-       10 pF has not been made yet.
+     - ``trim`` bench at ss_cold prints the code and ``gain_pretrim_mv_fc``. Run once at
+       10 pF outside CI (``signoff sim signoff/nepshaper.toml trim --corner ss_cold --at
+       cdet=10p``, schematic): code 12, 9.30 mV/fC before and 10.09 mV/fC after the trim.
    * - DR11
      - minor
      - A long rppd shows its body capacitance only at its ends in the model.

@@ -79,9 +79,21 @@ def bench_channel(corner, args):
 
 
 def bench_trim(corner, args):
-    result = trimmed(corner)
-    gain, _ = gain_at(Channel(corner), result.tau_code, result.gain_code)
+    cdet = capacitance(args.cdet)
+    result = trimmed(corner, cdet)
+    gain, _ = gain_at(Channel(corner, cdet), result.tau_code, result.gain_code)
     report("gain_mv_fc", gain)
+
+
+def bench_cal_width(corner, args):
+    """Test pulse 20 us after an earlier one whose CAL was high for 2 us or for 100 us."""
+    channel = Channel(corner)
+    peaks = {}
+    for width in (2e-6, 100e-6):
+        capture = channel.pulse(TAU_START, GAIN_START, previous_width=width)
+        peaks[width] = measure.peak(capture, baseline_window_s=5e-6).amplitude_v
+        report(f"after_{width * 1e6:.0f}us_mv", peaks[width] * 1e3)
+    report("cal_width_error_pct", abs(peaks[2e-6] - peaks[100e-6]) / peaks[100e-6] * 100, 3)
 
 
 def bench_pulse(corner, args):
@@ -206,6 +218,7 @@ BENCHES = {
     "sh2_loop": loop_bench("sh2"),
     "startup": bench_startup,
     "dc": bench_dc,
+    "cal_width": bench_cal_width,
 }
 
 

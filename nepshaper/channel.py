@@ -55,6 +55,7 @@ class Channel:
     cmon_current_a = 2e-6
     cal_step_v = 0.2
     settle_s = 3e-6
+    cal_wait_s = 20e-6
     record_s = 12e-6
 
     def __init__(self, corner, cdet=5e-12, prefix=""):
@@ -87,13 +88,19 @@ class Channel:
         table = self.transient("cmon", setup, body, start + 2e-6, ["v(CMON)"])
         return Capture(table["time"], table["v(CMON)"], start)
 
-    def pulse(self, tau_code, gain_code):
+    def pulse(self, tau_code, gain_code, previous_width=None):
+        """OUT after a test charge, with CAL held high through the capture. With
+        previous_width, an earlier test pulse of that width ends 20 us before this one."""
         from nepshaper.measure import Capture
 
         start = self.settle_s
+        edges = []
+        if previous_width is not None:
+            edges = [(start, 1), (start + previous_width, 0)]
+            start += previous_width + self.cal_wait_s
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet,
                       cal_low=0.3, cal_high=0.3 + self.cal_step_v)
-        body = "\n".join([cal_line([(start, 1)], self.corner.vdd), CMON_STRAY, "iq 0 IN 0"])
+        body = "\n".join([cal_line(edges + [(start, 1)], self.corner.vdd), CMON_STRAY, "iq 0 IN 0"])
         table = self.transient("pulse", setup, body, start + self.record_s, ["v(OUT)"])
         return Capture(table["time"], table["v(OUT)"], start)
 

@@ -44,8 +44,9 @@ Production test sets both codes once per die at 1.2 V and 27 °C. The procedure 
 `nepshaper/trim.py` first charges CMON from a known current with the monitor's 16 extra units
 switched off and then on (CAL low and high). The difference of the two slopes gives 16 injector
 units, so the stray capacitance of the pin and the tester cancels. It then sets TAU from the
-peaking time of a test pulse, picks the gain code nearest 10 mV/fC from test pulses at codes 0
-and 15 and their neighbours, and the codes are held over supply and temperature.
+peaking time of test pulses. For the gain code it measures test pulses at codes 0 and 15,
+interpolates a code for 10 mV/fC, measures that code and its two neighbours, and keeps the one
+nearest 10 mV/fC. Both codes are then held over supply and temperature.
 
 ## Tools
 
