@@ -42,14 +42,16 @@ specification. Where no test exists yet the entry says so, and the item is liste
      - With the cap corner moving the test charge and 1/Cf together, a trim from the nominal
        test charge leaves the gain 9 to 11 % off.
      - The injector's MIM monitor CMON, measured by the trim with a known current and time.
-     - ``trim`` bench through the top-level pins at every corner. The crossings of typical
-       MOS with cap wcs and bcs have not been run yet.
+     - ``trim`` bench through the top-level pins at every corner. Run once outside CI at
+       typical MOS with cap wcs and with cap bcs (the sign-off configuration with those two
+       corners added, schematic): codes 11 and 2, trimmed gain 9.92 and 10.02 mV/fC.
    * - DR5
      - serious
      - The RC spread over process and temperature is wider than the peaking-time window.
      - 3-bit TAU trim of Rd, R1, R2 and R3, set by the trim before the gain code.
-     - ``pulse`` bench at every code and corner. The two crossings named by the review
-       have not been run yet.
+     - ``pulse`` bench at every code and corner. Run once outside CI at the two crossings
+       (ss, 85 °C, wcs, 1.08 V and ff, −20 °C, bcs, 1.32 V, schematic) at gain codes 0 and
+       15: peaking time 1.106 to 1.109 µs and 0.980 to 0.982 µs.
    * - DR6
      - serious
      - A light OUTP load at 1 pF puts the preamplifier crossover near its folding pole.

@@ -33,7 +33,10 @@ def optional_code(text):
     """A code from the row, or None where the row sets none."""
     if not text:
         return None
-    return int(text)
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(f"code {text} is not a whole number")
+    return int(value)
 
 
 def capacitance(text):
