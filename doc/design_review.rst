@@ -94,8 +94,9 @@ specification. Where no test exists yet the entry says so, and the item is liste
      - minor
      - A long rppd shows its body capacitance only at its ends in the model.
      - Lower resistor values, and every rppd over 100 kΩ in at least 8 pieces.
-     - The pieces are in the netlists. The comparison of R1 as one device against R1 in
-       pieces at ff_hot has not been run yet.
+     - The pieces are in the netlists. Run once outside CI at ff_hot, gain code 8, TAU code
+       6 (``pulse`` bench on a copy with R1's ten base pieces drawn as one rppd, schematic):
+       peaking time 1.0195 µs against 1.0215 µs in pieces, peak 559.7 mV against 562.4 mV.
    * - DR12
      - minor
      - A reset of the held register alone leaves SDO unknown, and a LOAD that sets cal_en
