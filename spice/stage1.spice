@@ -4,19 +4,19 @@
 
 * bias
 Xbias IB1 IB1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 ua diode, gm/id 13, l 2 for mirror accuracy
-Xtail tail IB1 VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u $ 4 diode units, 20 ua, saturated with 0.25 v at vref1 0.55 v
+Xtail tail IB1 VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 8 diode units, 40 ua, saturated with 0.25 v at vref1 0.55 v
 Xsink V1 IB1 VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u $ 4 diode units, 20 ua pull-down, 4 times the 5 ua into r2
 
 * input pair and mirror
-Xinm mirror INM1 tail VSS sg13_lv_nmos w=64u l=2u ng=8 as=13.6p ad=10.88p ps=35.4u pd=2.72u $ gm/id 24 for white noise, 128 um2 for 1/f
-Xinp first VREF1 tail VSS sg13_lv_nmos w=64u l=2u ng=8 as=13.6p ad=10.88p ps=35.4u pd=2.72u $ matched to xinm
-Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.06p ps=37.36u pd=0.68u $ gm/id 10 keeps its noise low, vsg 0.45 v at ff_hot leaves the pair 0.13 v
-Xload first mirror VDD VDD sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.06p ps=37.36u pd=0.68u $ matched to xload_diode
+Xinm mirror INM1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ gm/id 24 at 20 ua for white noise, 256 um2 for 1/f
+Xinp first VREF1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ matched to xinm
+Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ gm/id 10 keeps its noise low, vsg 0.45 v at ff_hot leaves the pair 0.13 v
+Xload first mirror VDD VDD sg13_lv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ matched to xload_diode
 
 * output stage
 Xdrive V1 first VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=22.04u pd=1.36u $ gm 300 us for gain into r2, vsg close to the mirror for low offset
 XRzero first comp VSS rppd w=0.5u l=9.570u b=0 $ 5 kohm, well above 1/gm of xdrive, puts the miller zero in the left half plane
-XCcomp comp V1 cap_cmim w=31.57u l=31.57u $ 1.5 pF, loop crossover near 14 MHz with gm1 250 us
+XCcomp comp V1 cap_cmim w=44.67u l=44.67u $ 3 pF, holds the crossover near 14 MHz with gm1 500 us
 
 * tau control inverters
 Xinv0_n tau0_n TAU0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level, minimum size
