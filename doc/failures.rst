@@ -75,3 +75,28 @@ discharged IN, and the reset returns only Isat less the DC current at IN, about 
 ff_hot, where the input device draws 0.52 nA of gate current. The same margin gives 38 mV
 across the reset at ff_hot (dc bench). The fix, a reset current that follows the gate
 current over temperature, is not built yet, and both rows stand in ``signoff/pending``.
+
+ENC at ff_hot
+-------------
+
+The ENC at 5 pF is over its 300 e limit at ff_hot. Every figure below is from the noise bench
+on the schematic, at the codes that the trim chose (TAU 2 and gain code 7 at tt, TAU 6 and
+gain code 3 at ff_hot). The input device's gate current is the cause: at ff_hot it draws
+0.52 nA, whose shot noise gives about 150 e, and the reset, which must carry it, adds about
+120 e. The attempts so far:
+
+1. Fold-node bias of the preamplifier (boost amplifier at 40 µA, bias filter caps of 40, 8 and
+   12 pF): 316 to 291 e at tt, 330 e at ff_hot.
+2. First-stage amplifier at twice the current and gate area: 288 e at tt, 327 e at ff_hot.
+3. Input device and reset current, run on copies of the preamplifier: 700 µm in place of
+   1000 µm of width gave 307 e at tt and 328 e at ff_hot, because the reset's noise grows as
+   the DC current falls below Isat; a length of 0.35 µm gave 287 e and 335 e. An Isat 30 %
+   lower gave 278 e and 320 e but let the DC current exceed Isat at ff_hot, and one 40 %
+   higher, which would meet the reset drop, gave 308 e and 347 e. None of these was kept.
+4. Second stage with R2 at 15 kΩ, R3 at 60 kΩ and C3 at 8.2 pF, a larger input pair over a
+   degenerated mirror, filtered bias and no nulling resistor: 265 e at tt, 220 e at ss_cold
+   and 302 e at ff_hot. This version is kept.
+5. An RC filter on the gate of the VREF1 replica's current source, run on a copy: 326 e at
+   ff_hot, because the filter moved VREF1 against IN, and with it the reset's Isat. Not kept.
+
+The row stays in ``signoff/pending`` with its best figure, 302 e at ff_hot.

@@ -3,22 +3,37 @@
 .subckt stage2 V1 SUM2 INM2 OUT VREF2 IB2 TAU0 TAU1 TAU2 VDD VSS
 
 * bias
-XMB IB2 IB2 VSS VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 ua diode, gm/id 16, l 2u for mirror accuracy
-XMT tail IB2 VSS VSS sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 4x diode for 20 ua tail, vds 0.15 v at lowest common mode
+XMB IB2 IB2 VSS VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 ua diode, gm/id 15, l 2u for mirror accuracy
 
-* input pair and mirror load
-XM1 mirror INM2 tail VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ gm/id 21 for noise, narrow so the tail sits low enough for 0.1 v of vds at ff_hot
-XM2 drive VREF2 tail VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matches xm1
-XM3 mirror mirror VDD VDD sg13_lv_pmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ 48 um2 against pmos flicker, vsg sets the headroom of the pair and the offset against xm6
-XM4 drive mirror VDD VDD sg13_lv_pmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ matches xm3
+* bias filter
+* The tail and the output sink take their gate through 0.8 mohm of triode nmos, because the noise
+* of the bias block otherwise reaches OUT. The length stays at 10u, because gate leakage from vdd
+* lifts the filtered bias at ff_hot with the square of the length.
+XFN1 IB2 VDD filter1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate on vdd, 0.27 mohm at tt
+XFN2 filter1 VDD filter2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xfn1
+XFN3 filter2 VDD bias_filtered VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xfn1
+XMT tail bias_filtered VSS VSS sg13_lv_nmos w=60u l=2u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ 10x diode for 60 ua tail, vds 0.3 v at the lowest common mode
+
+* input pair and degenerated mirror
+* The mirror runs at gm/id 20 over 4 kohm source resistors, because the common mode near 0.95 v
+* at ff_hot leaves no room for a low gm/id device, and the resistors are quieter than the pmos.
+XM1 mirror INM2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 22 at 30 ua for white noise, 480 um2 against flicker, l between the 2u and 4u rows
+XM2 drive VREF2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ matches xm1
+XRS3 VDD source3 VSS rppd w=1u l=15.3u b=0 $ 4 kohm, 0.12 v drop, gm*rs about 2.4
+XRS4 VDD source4 VSS rppd w=1u l=15.3u b=0 $ matches xrs3
+XM3 mirror mirror source3 source3 sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u $ gm/id 20, own well, short l keeps the mirror pole well above the crossover, vsg 0.32 v at ff_hot
+XM4 drive mirror source4 source4 sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u $ matches xm3
 
 * output stage
-XM6 OUT drive VDD VDD sg13_lv_pmos w=42u l=0.5u ng=6 as=10.08p ad=7.98p ps=58.88u pd=44.28u $ 70 ua at gm/id 12, short l keeps the second pole near 50 mhz
-XM7 OUT IB2 VSS VSS sg13_lv_nmos w=72u l=2u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u $ 12x diode, 70 ua with its higher vds, gm/id 16 keeps the floor under 0.15 v
+XM6 OUT drive VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15 as=30p ad=30p ps=166u pd=166u $ 155 ua at gm/id 14, its 2.2 ma/v holds the right-half-plane zero near 30 mhz
+XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=138u l=2u ng=23 as=27.12p ad=27.12p ps=153u pd=153u $ 23x diode, 155 ua, gm/id 14 keeps the floor under 0.15 v
+XCOUT OUT VSS cap_cmim w=63.19u l=63.19u $ 6 pf, with the 2 pf load it sets the output noise bandwidth
 
 * miller compensation
-XRZ drive zero VSS rppd w=1u l=7.51u b=0 $ 2 kohm, puts the zero near the output pole
-XCC zero OUT cap_cmim w=31.57u l=31.57u $ 1.5 pf, about 15 mhz unity gain with 2 pf on the output
+* No nulling resistor is used, because its thermal noise would reach OUT with unity gain up to the
+* output pole. The zero stays in the right half plane, six times above the crossover.
+XCC1 drive OUT cap_cmim w=63.19u l=63.19u $ 6 pf, half of cc, the kit's cmim stops at 8 pf
+XCC2 drive OUT cap_cmim w=63.19u l=63.19u $ 6 pf, 12 pf in all for a 4.6 mhz loop crossover
 
 * tau controls
 XIN0 tau0_n TAU0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level only
@@ -28,44 +43,38 @@ XIP1 tau1_n TAU1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XIN2 tau2_n TAU2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level only
 XIP2 tau2_n TAU2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static level only
 
-* input resistor r2, 40.8 kohm at code 3
-XR2B V1 r2_3 VSS rppd w=1u l=129.945u b=0 $ 0.82 r2
-XR2S2 r2_3 r2_2 VSS rppd w=1u l=37.84u b=0 $ 0.24 r2
-XR2S1 r2_2 r2_1 VSS rppd w=1u l=18.785u b=0 $ 0.12 r2
-XR2S0 r2_1 SUM2 VSS rppd w=1u l=9.255u b=0 $ 0.06 r2
+* input resistor r2, 15 kohm at code 3
+XR2B V1 r2_3 VSS rppd w=1u l=47.6u b=0 $ 0.82 r2
+XR2S2 r2_3 r2_2 VSS rppd w=1u l=13.74u b=0 $ 0.24 r2
+XR2S1 r2_2 r2_1 VSS rppd w=1u l=6.733u b=0 $ 0.12 r2
+XR2S0 r2_1 SUM2 VSS rppd w=1u l=3.23u b=0 $ 0.06 r2
 
 * r2 segment switches
 * Each pmos sits in its own n-well tied to the summing-node side, because the switched nodes rest
 * near 0.6 v at ss_cold where a well on vdd would double the on-resistance.
-XS2N0 r2_1 tau0_n SUM2 VSS sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u $ ron 5% of its segment at ss_cold
-XS2P0 r2_1 TAU0 SUM2 SUM2 sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u $ ron 5% of its segment at ss_cold
-XS2N1 r2_2 tau1_n r2_1 VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ half of xs2n0 for twice the segment
-XS2P1 r2_2 TAU1 r2_1 r2_1 sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ half of xs2p0 for twice the segment
-XS2N2 r2_3 tau2_n r2_2 VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ quarter of xs2n0
-XS2P2 r2_3 TAU2 r2_2 r2_2 sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ quarter of xs2p0
+XS2N0 r2_1 tau0_n SUM2 VSS sg13_lv_nmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ with xs2p0, 37 ohm or 4% of its segment at ss_cold
+XS2P0 r2_1 TAU0 SUM2 SUM2 sg13_lv_pmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ with xs2n0, 37 ohm or 4% of its segment at ss_cold
+XS2N1 r2_2 tau1_n r2_1 VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u $ half of xs2n0 for twice the segment
+XS2P1 r2_2 TAU1 r2_1 r2_1 sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u $ half of xs2p0 for twice the segment
+XS2N2 r2_3 tau2_n r2_2 VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2n0
+XS2P2 r2_3 TAU2 r2_2 r2_2 sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2p0
 
-* feedback resistor r3, 163 kohm at code 3
-XR3S0 SUM2 r3_1 VSS rppd w=1u l=37.795u b=0 $ 0.06 r3
-XR3S1 r3_1 r3_2 VSS rppd w=1u l=75.86u b=0 $ 0.12 r3
-XR3S2 r3_2 r3_3 VSS rppd w=1u l=151.995u b=0 $ 0.24 r3
-XR3B1 r3_3 r3_4 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B2 r3_4 r3_5 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B3 r3_5 r3_6 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B4 r3_6 r3_7 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B5 r3_7 r3_8 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B6 r3_8 r3_9 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B7 r3_9 r3_10 VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
-XR3B8 r3_10 OUT VSS rppd w=1u l=64.76u b=0 $ one eighth of 0.82 r3
+* feedback resistor r3, 60 kohm at code 3
+XR3S0 SUM2 r3_1 VSS rppd w=1u l=13.74u b=0 $ 0.06 r3
+XR3S1 r3_1 r3_2 VSS rppd w=1u l=27.75u b=0 $ 0.12 r3
+XR3S2 r3_2 r3_3 VSS rppd w=1u l=55.77u b=0 $ 0.24 r3
+XR3B r3_3 OUT VSS rppd w=1u l=191.2u b=0 $ 0.82 r3
 
 * r3 segment switches, a quarter of the r2 ones so that r3/r2 holds at every code
-XS3N0 r3_1 tau0_n SUM2 VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ quarter of xs2n0 for four times the segment
-XS3P0 r3_1 TAU0 SUM2 SUM2 sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ quarter of xs2p0 for four times the segment
-XS3N1 r3_2 tau1_n r3_1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ quarter of xs2n1
-XS3P1 r3_2 TAU1 r3_1 r3_1 sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ quarter of xs2p1
-XS3N2 r3_3 tau2_n r3_2 VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ quarter of xs2n2
-XS3P2 r3_3 TAU2 r3_2 r3_2 sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ quarter of xs2p2
+XS3N0 r3_1 tau0_n SUM2 VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2n0 for four times the segment
+XS3P0 r3_1 TAU0 SUM2 SUM2 sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2p0 for four times the segment
+XS3N1 r3_2 tau1_n r3_1 VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ quarter of xs2n1
+XS3P1 r3_2 TAU1 r3_1 r3_1 sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ quarter of xs2p1
+XS3N2 r3_3 tau2_n r3_2 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ quarter of xs2n2
+XS3P2 r3_3 TAU2 r3_2 r3_2 sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ quarter of xs2p2
 
-* integrating capacitor, bottom plate on the driven output
-XC3 SUM2 OUT cap_cmim w=44.67u l=44.67u $ 3.0 pf, r3 c3 = 0.49 us
+* integrating capacitor, bottom plates on the driven output
+XC3A SUM2 OUT cap_cmim w=52.12u l=52.12u $ 4.08 pf, half of c3
+XC3B SUM2 OUT cap_cmim w=52.12u l=52.12u $ 4.08 pf, c3 = 8.17 pf and r3 c3 = 0.49 us
 
 .ends stage2
