@@ -69,7 +69,7 @@ raised a plain ValueError. Each is fixed, and its case stays in the tests.
 Preamplifier saturated after the supply ramp
 --------------------------------------------
 
-At ss_cold and ff_hot with 10 pF the startup bench reads 1104 and 1159 µs, over the 1000 µs
+At ss_cold and ff_hot with 10 pF the startup bench reads 1114 and 1159 µs, over the 1000 µs
 row. OUT settles within 300 µs, but OUTP sits at its 0.26 V floor until the reset has
 discharged IN, and the reset returns only Isat less the DC current at IN, about 0.2 nA at
 ff_hot, where the input device draws 0.52 nA of gate current. The same margin gives 38 mV
