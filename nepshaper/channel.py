@@ -33,6 +33,8 @@ def device_noise(log, generators=False):
     generator that ngspice lists twice is counted each time.
     """
     lines = re.findall(r"^onoise_total_(\S+) = (\S+)$", log, re.M)
+    if not lines:
+        raise SimulationError("noise: no device contributions in the log")
     names = {name for name, _ in lines}
     bases = {name[:index] for name in names for index in range(1, len(name))
              if name[index] == "_" and name[:index] in names}
@@ -45,7 +47,10 @@ def device_noise(log, generators=False):
         if device is None:
             device = re.sub(r"_(thermal|1overf)$", "", name)
         key = name if generators else device
-        power[key] = power.get(key, 0.0) + float(value) ** 2
+        try:
+            power[key] = power.get(key, 0.0) + float(value) ** 2
+        except ValueError:
+            raise SimulationError(f"noise: unparsed contribution {name} = {value}") from None
     return {device: math.sqrt(total) for device, total in power.items()}
 
 
