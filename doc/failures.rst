@@ -99,4 +99,8 @@ gain code 3 at ff_hot). The input device's gate current is the cause: at ff_hot 
 5. An RC filter on the gate of the VREF1 replica's current source, run on a copy: 326 e at
    ff_hot, because the filter moved VREF1 against IN, and with it the reset's Isat. Not kept.
 
+6. The folding sink and its diode at twice the length, for less flicker noise, run on a copy:
+   307 e at ff_hot, because the longer diode also lowered the sink current and the reset's
+   reference current. Not kept.
+
 The row stays in ``signoff/pending`` with its best figure, 302 e at ff_hot.
