@@ -27,8 +27,24 @@ VREF1 offset against IN
 
 VREF1 is a replica of the input device's gate level, and its first sizing left it some tens of
 mV away from IN, which stage 1 amplified onto V1. The replica's current density was set by
-simulation so that VREF1 sits within 10 mV of IN at tt and ss_cold. At ff_hot the offset is
-22 mV after the preamplifier's fold node was moved (dc bench, figure in_vref1_mv).
+simulation so that VREF1 sits within 10 mV of IN at tt and ss_cold. At ff_hot VREF1 is 22 mV
+above IN (dc bench, figure in_vref1_mv). The cause is in the preamplifier: gate leakage from
+VDD into the three 50 µm triode devices that filter the folding sink's gate lifts that gate
+58 mV above the diode at 85 °C, so the sink carries 950 µA in place of about 625 µA and the
+input device 830 µA in place of 527 µA, which the plain replica does not follow. Filter
+devices of 10 µm, tried on a copy, remove the shift (2 mV) but raise the filters' own noise,
+and the input device's gate current then falls so far that the reset's Isat is too high for
+it (ENC 371 e at ff_hot). The fix, a filter whose leakage does not reach the sink's gate
+together with an Isat set again, is not built yet and is listed in ``signoff/pending``.
+
+Bias mirror accuracy
+--------------------
+
+With 2 µm devices the bias mirrors copy the bench current about 10 % high because of
+channel-length modulation (IBC 10.97 µA, IB1 and IB2 5.5 µA, the VREF1 replica 32 µA in place
+of 25 µA), in a run on a copy of the bias block. Mirrors of 10 µm give 9.93 and 4.97 µA, but
+every block then has to be resized to its nominal current, so the change is not made yet and
+is listed in ``signoff/pending``.
 
 Trim switches at ss_cold
 ------------------------
