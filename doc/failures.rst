@@ -95,8 +95,9 @@ current over temperature, is not built yet, and both rows stand in ``signoff/pen
 ENC at ff_hot
 -------------
 
-The ENC at 5 pF is over its 300 e limit at ff_hot. Every figure below is from the noise bench
-on the schematic, at the codes that the trim chose (TAU 2 and gain code 7 at tt, TAU 6 and
+The ENC at 5 pF is over its 300 e limit at ff_hot. Every figure below is from the schematic.
+Attempts 1 and 4 are noise-bench runs; the others ran the same noise analysis directly on a
+copy, at fixed codes that the trim had chosen in earlier runs (TAU 2 and gain code 7 at tt, TAU 6 and
 gain code 3 at ff_hot). The input device's gate current is the cause: at ff_hot it draws
 0.52 nA, whose shot noise gives about 150 e, and the reset, which must carry it, adds about
 120 e. The attempts so far:
