@@ -5,7 +5,8 @@
 .include benches/fixture.spice
 
 xdut IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL CMON VDD 0 nepshaper
-vcal CAL 0 0
+vcal cal_drive 0 0
+rcal cal_drive CAL 1k
 ccmon CMON 0 5p
 rcmon CMON 0 1g
 

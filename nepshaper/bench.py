@@ -8,12 +8,14 @@ import sys
 import numpy as np
 
 from nepshaper import measure
-from nepshaper.channel import RESET, Channel, loop_gain
+from nepshaper.channel import RESET, Channel, loop_gain, signal_devices
 from nepshaper.measure import Capture, MeasurementError
 from nepshaper.sim import Corner, SimulationError
 from nepshaper.trim import GAIN_START, TAU_START, TrimError, trim, trim_tau
 
 FULL_SCALE_FC = 50.0
+SMALL_FC = 2.0
+SHAPING_HZ = 325e3
 GAIN_CHARGE_FC = 20.0
 LINEARITY_FC = (2.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0)
 LOOP_CODES = (0, 8, 15)
@@ -101,22 +103,37 @@ def bench_cal_width(corner, args):
 
 def bench_pulse(corner, args):
     code = optional_code(args.code)
-    if code is None:
+    trimmed_codes = code is None
+    if trimmed_codes:
         result = trimmed(corner)
         code, tau_code = result.gain_code, result.tau_code
     else:
         tau_code, _ = trim_tau(Channel(corner.at_trim()))
         report("tau_code", tau_code)
     report("code", code)
+    devices = signal_devices(corner.netlist)
+    probes = [f"{path}[{part}]" for path in devices.values() for part in ("vds", "vdss")]
     channel = Channel(corner)
     capture, table = channel.detector(FULL_SCALE_FC * 1e-15, tau_code, code, record=300e-6,
-                                      probes=("v(OUT)", V1, OUTP))
+                                      probes=("v(OUT)", V1, OUTP, *probes))
     found = measure.peak(capture, window_s=20e-6)
     report("peak_mv", found.amplitude_v * 1e3)
     report("v1_headroom_mv", (corner.vdd - float(np.max(table[V1]))) * 1e3, 4)
     report("outp_min_v", float(np.min(table[OUTP])), 4)
     report("tpeak_us", found.peaking_time_s * 1e6)
     report("undershoot_pct", measure.undershoot_pct(capture, window_s=300e-6), 4)
+
+    # saturation of the stages over rest and pulse
+    device, margin = measure.saturation_margin(
+        {name: table[f"{path}[vds]"] for name, path in devices.items()},
+        {name: table[f"{path}[vdss]"] for name, path in devices.items()})
+    (corner.workdir / "saturation.txt").write_text(f"{device} {margin * 1e3:.1f} mV\n")
+    report("vds_margin_mv", margin * 1e3, 4)
+
+    # small charge, where the reset stays linear and only the copies cancel its decay
+    if trimmed_codes:
+        small, _ = channel.detector(SMALL_FC * 1e-15, tau_code, code, record=300e-6)
+        report("undershoot_small_pct", measure.undershoot_pct(small, window_s=300e-6), 4)
 
 
 def bench_linearity(corner, args):
@@ -159,14 +176,17 @@ def loop_bench(loop):
     def bench(corner, args):
         cdet = capacitance(args.cdet)
         margins = {}
+        gains = {}
         for code in LOOP_CODES:
             frequency, gain = loop_gain(corner, loop, code, cdet)
             found = measure.phase_margin(frequency, gain)
             margins[f"code{code}"] = found.phase_margin_deg
+            gains[f"code{code}"] = measure.loop_gain_at(frequency, gain, SHAPING_HZ)
             report(f"pm_code{code}_deg", found.phase_margin_deg, 4)
             report(f"unity_code{code}_mhz", found.unity_gain_hz / 1e6, 4)
-        _, worst = measure.worst(margins)
-        report("pm_deg", worst, 4)
+            report(f"loop_gain_325k_code{code}", gains[f"code{code}"], 4)
+        report("pm_deg", measure.worst(margins)[1], 4)
+        report("loop_gain_325k", measure.worst(gains)[1], 4)
     return bench
 
 

@@ -21,6 +21,10 @@ def cal_line(events, vdd):
     return f"vcal cal_drive 0 {pwl(logic_edges(events, vdd))}\nrcal cal_drive CAL 1k"
 
 
+def cal_static(level):
+    return f"vcal cal_drive 0 {level:g}\nrcal cal_drive CAL 1k"
+
+
 def detector_line(events):
     return f"iq 0 IN {pwl(charge_pulses(events))}"
 
@@ -76,6 +80,7 @@ class Channel:
     def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9, fixture=FIXTURE):
         run = self._run(name)
         text = run.deck("\n".join([TOP, fixture, body, TRANSIENT]),
+                        f"save {' '.join(probes)}\n"
                         f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
                         f"wrdata {name}.txt {' '.join(probes)}",
                         setup.params(self.corner), f"{name} at {self.corner.name}")
@@ -88,7 +93,7 @@ class Channel:
         start = 1e-6
         setup = Setup(cal_high=0.5, cal_low=0.3)
         current = pwl([(0, 0), (start, 0), (start + 5e-9, self.cmon_current_a)])
-        body = "\n".join([f"vcal CAL 0 {self.corner.vdd if select else 0}",
+        body = "\n".join([cal_static(self.corner.vdd if select else 0),
                           f"icmon 0 CMON {current}", CMON_STRAY, "iq 0 IN 0"])
         table = self.transient("cmon", setup, body, start + 2e-6, ["v(CMON)"])
         return Capture(table["time"], table["v(CMON)"], start)
@@ -115,7 +120,7 @@ class Channel:
 
         start = self.settle_s
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet, vdd=vdd)
-        body = "\n".join(["vcal CAL 0 0", CMON_STRAY, detector_line([(start, charge)])])
+        body = "\n".join([cal_static(0), CMON_STRAY, detector_line([(start, charge)])])
         stop = start + (record or self.record_s)
         maxstep = 20e-9 if stop < 50e-6 else 100e-9
         table = self.transient("detector", setup, body, stop, list(probes), maxstep=maxstep)
@@ -142,7 +147,7 @@ class Channel:
         probes = dict(INNER, **(extra or {}))
         run = self._run("op")
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
-        body = "\n".join([TOP, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN 0"])
+        body = "\n".join([TOP, FIXTURE, cal_static(0), CMON_STRAY, "iq 0 IN 0"])
         control = "op\n" + "\n".join(f"print {probe}" for probe in probes.values())
         log = run.simulate(run.deck(body, control, setup.params(self.corner),
                                     f"operating point at {self.corner.name}"))
@@ -163,7 +168,7 @@ class Channel:
         fixture = re.sub(r" 0 \{(vdd[^}]*)\}",
                          lambda match: f" 0 pwl(0 0 {begin:g} 0 {begin + ramp:g} {{{match.group(1)}}})",
                          fixture)
-        body = "\n".join(["vcal CAL 0 0", CMON_STRAY, detector_line([(pulse_at, charge)])])
+        body = "\n".join([cal_static(0), CMON_STRAY, detector_line([(pulse_at, charge)])])
         table = self.transient("startup", setup, body, pulse_at + self.record_s,
                                list(INNER.values()), step=20e-9, maxstep=500e-9, fixture=fixture)
         time = table["time"]
@@ -176,7 +181,7 @@ class Channel:
         run = self._run("noise")
         shot = 2 * BOLTZMANN * (self.corner.temp + 273.15) / (ELECTRON * 100e-12)
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
-        body = "\n".join([TOP, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN dc 0 ac 1",
+        body = "\n".join([TOP, FIXTURE, cal_static(0), CMON_STRAY, "iq 0 IN dc 0 ac 1",
                           f"rshot IN shot {shot:.6g}", "cshot shot 0 1"])
         # a summary interval past the last point makes ngspice keep each device's total
         control = (f"noise v(OUT) iq dec 20 {low:g} {high:g} 100000\n"
@@ -189,8 +194,6 @@ class Channel:
         if "onoise_total" not in values:
             raise SimulationError("noise: no onoise_total in the log")
         return values["onoise_total"], device_noise(log), device_noise(log, generators=True)
-
-        return values["onoise_total"], parts
 
 
 LOOPS = {
@@ -214,7 +217,7 @@ def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
             "CAL VCALH VCALL CMON VDD 0 chan")
     run = Run(corner, f"loop_{loop}_{gain_code}")
     setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=cdet)
-    body = "\n".join([chan, FIXTURE, "vcal CAL 0 0", CMON_STRAY, "iq 0 IN 0",
+    body = "\n".join([chan, FIXTURE, cal_static(0), CMON_STRAY, "iq 0 IN 0",
                       f"vprobe {amplifier} {network} dc 0 ac 1", f"iprobe 0 {amplifier} dc 0 ac 0"])
     control = "\n".join([
         "ac dec 40 1k 10g",
@@ -230,3 +233,34 @@ def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
     table = run.table("loop.txt")
     frequency = table[next(iter(table))]
     return frequency, table["loop_re"] + 1j * table["loop_im"]
+
+
+SIGNAL_STAGES = ("stage1", "stage2")
+
+
+def signal_devices(netlist, stages=SIGNAL_STAGES):
+    """Probe paths of the MOS in the stages' signal path: every device but the code
+    switches and inverters and the triode filters whose gate sits on a rail."""
+    devices = {}
+    current = None
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower() if words[1].lower() in stages else None
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x") and len(words) > 5:
+            model = words[5].lower()
+            if not model.startswith("sg13_lv_"):
+                continue
+            drain, gate = words[1].lower(), words[2].lower()
+            if gate in ("vdd", "vss") or gate.startswith("tau") or drain.startswith("tau"):
+                continue
+            devices[f"{current}.{keyword}"] = f"@n.xdut.xchan.x{current}.{keyword}.n{model}"
+    missing = [stage for stage in stages if not any(name.startswith(f"{stage}.") for name in devices)]
+    if missing:
+        raise SimulationError(f"no signal-path devices of {', '.join(missing)} in {netlist}")
+    return devices

@@ -359,3 +359,42 @@ def ramp_capacitance(capture, current_a, window_s=None, tolerance=0.02):
     if capacitance <= 0:
         raise MeasurementError(f"ramp slope {slope:.3g} V/s has the wrong sign for {current:.3g} A")
     return float(capacitance)
+
+
+def loop_gain_at(freq_hz, loop_gain, at_hz):
+    """|T| at one frequency, interpolated in log |T| against log f."""
+    freq = _array(freq_hz, "frequency", minimum=2)
+    if np.any(freq <= 0):
+        raise MeasurementError("frequencies must be positive")
+    _increasing(freq, "frequency")
+    try:
+        gain = np.abs(np.asarray(loop_gain, dtype=complex))
+    except (TypeError, ValueError):
+        raise MeasurementError("loop gain is not numeric") from None
+    if gain.shape != freq.shape:
+        raise MeasurementError(f"loop gain has shape {gain.shape}, frequency {freq.shape}")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasurementError("loop gain holds non-finite or zero values")
+    at = _number(at_hz, "frequency of interest")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasurementError(f"{at:.3g} Hz lies outside the sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    return float(10 ** np.interp(np.log10(at), np.log10(freq), np.log10(gain)))
+
+
+def saturation_margin(vds, vdsat):
+    """(device, volts) of the smallest Vds - Vdsat over every device and sample.
+
+    vds and vdsat map each device to its samples over time, both as magnitudes.
+    """
+    if not vds:
+        raise MeasurementError("no devices to judge")
+    if vdsat is None or set(vds) != set(vdsat):
+        raise MeasurementError("Vds and Vdsat name different devices")
+    margins = {}
+    for device in vds:
+        drain = _array(vds[device], f"Vds of {device}", minimum=1)
+        saturation = _array(vdsat[device], f"Vdsat of {device}", minimum=1)
+        if drain.shape != saturation.shape:
+            raise MeasurementError(f"{device}: {drain.size} Vds samples for {saturation.size} Vdsat")
+        margins[device] = float(np.min(drain - saturation))
+    return worst(margins)
