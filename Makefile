@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/nepshaper.sim.channel/spec/channel/tt
 
-.PHONY: all channel plots test pytest signoff pending gmid clean
+.PHONY: all channel plots gds layout-png test pytest signoff pending gmid clean
 
 all: channel
 
@@ -15,6 +15,13 @@ channel:
 
 plots: channel
 	cp build/channel_pulse.png doc/channel_pulse.png
+
+# drawn preamplifier and its picture
+gds:
+	$(PYTHON) layout/csa.py
+
+layout-png: gds
+	$(PYTHON) layout/plot.py
 
 test: pytest signoff pending
 

@@ -130,9 +130,4 @@ xcs40 X OUTP cap_cmim w=10.3u l=10.3u
 xcs41 X OUTP cap_cmim w=10.3u l=10.3u
 xcs42 X OUTP cap_cmim w=10.3u l=10.3u
 
-* wire loads
-xwin IN VSS cparasitic c=40f
-xwoutp OUTP VSS cparasitic c=60f
-xwx X VSS cparasitic c=120f
-
 .ends csa
