@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the charge-sensitive preamplifier csa into build/gds/csa.gds.
-
-Every device is a PCell of the kit's SG13_dev library. Placement and wiring are gdstk.
-Devices sit in two tiers, PMOS above and NMOS below a channel of Metal4 tracks, one track
-per net. Each terminal drops to its track on a Metal3 riser, and each capacitor on a Metal5
-riser. The capacitors lie above and below the tiers.
-"""
+"""Draws the preamplifier csa from the kit's PCells, placed and wired with gdstk."""
 
 import math
 import os
@@ -25,10 +19,10 @@ LAYERS = {
     "tm2": (134, 0), "nwell": (31, 0),
 }
 STACK = ["m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5", "tv1", "tm1", "tv2", "tm2"]
-# via size and the pad that each metal puts around it
+# via size and the metal pads below and above it
 VIA = {"v1": 0.19, "v2": 0.19, "v3": 0.19, "v4": 0.19, "tv1": 0.42, "tv2": 0.9}
-PAD = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 0.7, "tv2": 2.0}
-PAD_ABOVE = {"tv1": 2.0, "tv2": 2.0}
+PAD_BELOW = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 0.7, "tv2": 2.0}
+PAD_ABOVE = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 2.0, "tv2": 2.0}
 SPACE = {"m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64, "tm2": 1.64}
 
 RISER = 0.3
@@ -65,7 +59,8 @@ def kit_library(requests):
         options.add_cell(cell.cell_index())
     KIT_CELLS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(KIT_CELLS), options)
-    return {cell.name: cell for cell in gdstk.read_gds(str(KIT_CELLS)).cells if cell.name in requests}
+    cells = gdstk.read_gds(str(KIT_CELLS)).cells
+    return {cell.name: cell for cell in cells if cell.name in requests}
 
 
 def boxes(cell, layer):
@@ -86,6 +81,8 @@ class Drawing:
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((grid(x0), grid(x1)))
         y0, y1 = sorted((grid(y0), grid(y1)))
+        # a routing shape that comes too near another net, or leaves a notch in its own
+        # riser, stops the script before DRC would
         if layer in self.owned and net is not None:
             gap = SPACE[layer]
             for other, (a0, b0, a1, b1) in self.owned[layer]:
@@ -96,9 +93,8 @@ class Drawing:
             self.owned[layer].append((net, (x0, y0, x1, y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
 
-    def square(self, layer, x, y, size, net=None, height=None):
-        height = height or size
-        self.rect(layer, x - size / 2, y - height / 2, x + size / 2, y + height / 2, net)
+    def square(self, layer, x, y, size, net=None):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def stack(self, x, y, bottom, top, net):
         """Vias and pads from metal bottom up to metal top at one point."""
@@ -107,8 +103,8 @@ class Drawing:
             via = STACK[index]
             self.square(via, x, y, VIA[via])
             below, above = STACK[index - 1], STACK[index + 1]
-            self.square(below, x, y, PAD_ABOVE.get(via, PAD[via]) if below == "tm1" else PAD[via], net)
-            self.square(above, x, y, PAD_ABOVE.get(via, PAD[via]), net)
+            self.square(below, x, y, PAD_BELOW[via], net)
+            self.square(above, x, y, PAD_ABOVE[via], net)
 
     def place(self, cell, x, y, rotation=0, mirror=False):
         self.cell.add(gdstk.Reference(cell, (x, y), rotation=math.radians(rotation),
@@ -136,10 +132,14 @@ class Channel:
         self.bottom = y
         self.ends = {}
 
-    def riser(self, net, x, y, bottom="m3"):
-        """A riser from (x, y) on the riser layer to the net's track."""
+    def tap(self, net, x, y, layer="m1"):
+        """Via stack from layer up to Metal3 at (x, y), and its riser."""
+        self.drawing.stack(x, y, layer, "m3", net)
+        self.riser(net, x, y)
+
+    def riser(self, net, x, y, layer="m3"):
+        """A riser from (x, y) to the net's track, on Metal3 or, from a capacitor, Metal5."""
         track, width = self.y[net]
-        layer = "m3" if bottom == "m3" else "m5"
         self.drawing.rect(layer, x - RISER / 2, y, x + RISER / 2, track, net)
         self.drawing.stack(x, track, layer, "m4", net)
         low, high = self.ends.get(net, (x, x))
@@ -148,32 +148,32 @@ class Channel:
     def draw(self, margin=1.0):
         for net, (low, high) in self.ends.items():
             track, width = self.y[net]
-            self.drawing.rect("m4", low - margin, track - width / 2, high + margin, track + width / 2, net)
+            self.drawing.rect("m4", low - margin, track - width / 2, high + margin,
+                              track + width / 2, net)
 
 
 # transistors with their own straps
 
 class Transistor:
-    """A MOS PCell with a poly strap and gate bar below, a Metal1 bar over the even diffusion
-    strips above, and a Metal2 bar through the odd strips. Taps are Metal3 pads on each."""
+    """A MOS PCell with a poly strap and Metal1 gate bar below its fingers, a Metal1 bar that
+    joins the even diffusion strips above them, and a Metal2 bar through the odd strips."""
 
     def __init__(self, device, nets):
         self.device = device
         self.nets = dict(zip(("even", "gate", "odd"), nets))
         activ = boxes(device, LAYERS["activ"])
         poly = boxes(device, LAYERS["poly"])
-        strips = sorted({box for box in boxes(device, LAYERS["m1"])}, key=lambda box: box[0])
+        strips = boxes(device, LAYERS["m1"])
         self.even, self.odd = strips[0::2], strips[1::2]
         self.poly_x = (min(box[0] for box in poly), max(box[2] for box in poly))
         self.poly_y = (min(box[1] for box in poly), max(box[3] for box in poly))
         self.width = max(box[2] for box in activ)
         self.single = len(poly) == 1
 
-    def draw(self, drawing, x, y, flip=False, taps=None):
-        """Draws at (x, y); flip mirrors about the vertical axis. Returns {net: (x, y)} of the taps."""
-        sign = -1 if flip else 1
-        cell = self.device
-        drawing.place(cell, x + (self.width if flip else 0), y, rotation=180 if flip else 0, mirror=flip)
+    def draw(self, drawing, channel, x, y, flip=False):
+        """Draws at (x, y), mirrored about the vertical axis with flip, and taps each bar."""
+        drawing.place(self.device, x + (self.width if flip else 0), y, rotation=180 if flip else 0,
+                      mirror=flip)
 
         def at(px, py):
             return (x + self.width - px, y + py) if flip else (x + px, y + py)
@@ -186,14 +186,17 @@ class Transistor:
         left, right = self.poly_x
         if self.single:
             right = min(right, left + 1.2)
+
+        # gate strap
         rect("poly", left, bottom - 0.6, right, bottom + 0.05)
         count = max(1, int((right - left - 0.3) / 0.5) + 1)
         step = (right - left - 0.3) / max(count - 1, 1)
         for index in range(count):
             cx = left + 0.15 + index * step
-            rect("cont", cx - 0.08 + 0.0, bottom - 0.43, cx + 0.08, bottom - 0.27)
+            rect("cont", cx - 0.08, bottom - 0.43, cx + 0.08, bottom - 0.27)
         rect("m1", left + 0.02, bottom - 0.48, right - 0.02, bottom - 0.22)
 
+        # even strips up to a Metal1 bar, odd strips through Via1 to a Metal2 bar
         for x0, y0, x1, y1 in self.even:
             rect("m1", x0, y1 - 0.05, x1, top + 0.55)
         rect("m1", self.even[0][0], top + 0.25, self.even[-1][2], top + 0.55)
@@ -206,46 +209,37 @@ class Transistor:
         rect("m2", (self.odd[0][0] + self.odd[0][2]) / 2 - 0.2, middle - 0.2,
              (self.odd[-1][0] + self.odd[-1][2]) / 2 + 0.2, middle + 0.2)
 
-        even_x = (self.even[0][0] + self.even[0][2]) / 2
-        odd_x = (self.odd[-1][0] + self.odd[-1][2]) / 2
+        # taps at the first even strip, a quarter along the gate bar and the last odd strip
         gate_x = left + (right - left) * (0.5 if self.single else 0.25)
-        chosen = {"even": even_x, "gate": gate_x, "odd": odd_x} | (taps or {})
-        points = {}
-        for role, (layer, py) in {"even": ("m1", top + 0.4), "gate": ("m1", bottom - 0.35),
-                                  "odd": ("m2", middle)}.items():
-            px, py = at(chosen[role], py)
-            drawing.stack(px, py, layer, "m3", self.nets[role])
-            points.setdefault(self.nets[role], []).append((px, py))
-        return points
-
-    @property
-    def extent(self):
-        return self.width, self.poly_y[0] - 0.6, self.poly_y[1] + 0.55
+        taps = {"even": ((self.even[0][0] + self.even[0][2]) / 2, top + 0.4, "m1"),
+                "gate": (gate_x, bottom - 0.35, "m1"),
+                "odd": ((self.odd[-1][0] + self.odd[-1][2]) / 2, middle, "m2")}
+        for role, (px, py, layer) in taps.items():
+            channel.tap(self.nets[role], *at(px, py), layer)
 
 
 TIE = 10.0
 
 
-def tie(drawing, device, x, y, length, net, taps):
+def tie(drawing, channel, device, x, y, length, net, taps):
     """A horizontal well or substrate tie of 10 um pieces, with Metal3 pads at taps (x)."""
     pieces = int(length / TIE + 0.999)
     for piece in range(pieces):
         drawing.place(device, x + (piece + 1) * TIE, y, rotation=90)
     drawing.rect("m1", x + 0.18, y + 0.08, x + pieces * TIE - 0.18, y + 0.92)
     for tap in taps:
-        drawing.stack(tap, y + 0.5, "m1", "m3", net)
+        channel.tap(net, tap, y + 0.5)
 
 
-# reset row: Mf, its replica and the pole-zero copies, rotated so that the gates run upright
+# reset row: Mf, its replica and the pole-zero copies
 
 ROW_GAP = 0.36
 
 
 def reset_row(drawing, channel, cells, x, y, pattern):
-    """pattern holds D (dummy), P (pole-zero copy), M (Mf) and R (replica finger). Returns the
-    right end."""
+    """One row of devices turned upright under a common poly gate, from pattern: D dummy, P
+    pole-zero copy, M Mf, R replica finger. Returns the right end."""
     widths = {"D": 0.3, "P": 0.3, "M": 0.3, "R": 7.5}
-    length = 10.68
     columns = []
     cursor = x + 1.2
     for kind in pattern:
@@ -255,9 +249,10 @@ def reset_row(drawing, channel, cells, x, y, pattern):
         cursor += widths[kind] + ROW_GAP
     right = cursor - ROW_GAP + 1.2
     drawing.rect("poly", x + 0.2, y + 0.34, right - 0.2, y + 10.34)
-    drawing.rect("psd", x, y - 0.3, right, y + length + 0.3)
+    drawing.rect("psd", x, y - 0.3, right, y + 10.98)
 
-    # gate contacts at both ends, tied to the dummies and the top bus
+    # gate contacts at both ends
+    # Every terminal of a dummy is on vgf, so LVS drops the dummies.
     for end in (x + 0.4, right - 0.56):
         for cy in (2.0, 4.0, 6.0, 8.0):
             drawing.rect("cont", end, y + cy, end + 0.16, y + cy + 0.16)
@@ -269,7 +264,6 @@ def reset_row(drawing, channel, cells, x, y, pattern):
         drawing.rect("m1", low, y + 10.45, high, y + 10.61)
 
     # source and drain straps
-    bottom, top = {}, {}
     for kind, a, b in columns:
         if kind in "PM":
             drawing.rect("m1", a, y - 0.4, b, y + 0.23)
@@ -280,11 +274,12 @@ def reset_row(drawing, channel, cells, x, y, pattern):
             middle = (a + b) / 2
             drawing.rect("m1", middle - 0.75, y - 1.6, middle + 0.75, y + 0.23)
             drawing.rect("m1", middle - 0.75, y + 10.45, middle + 0.75, y + 12.6)
-    replicas = [(a, b) for kind, a, b in columns if kind == "R"]
-    drawing.rect("m1", (replicas[0][0] + replicas[0][1]) / 2 - 0.75, y - 1.6,
-                 (replicas[-1][0] + replicas[-1][1]) / 2 + 0.75, y - 1.2)
+    replicas = [(a + b) / 2 for kind, a, b in columns if kind == "R"]
+    drawing.rect("m1", replicas[0] - 0.75, y - 1.6, replicas[-1] + 0.75, y - 1.2)
+    channel.tap("VREF1", replicas[0], y - 1.4)
+    channel.tap("vgf", x + 1.6, y + 12.4)
 
-    # group the pole-zero copies and Mf between the replica fingers
+    # Metal2 bars over each run of copies between replica fingers, and over Mf
     groups, current = [], []
     for kind, a, b in columns:
         if kind in "PM":
@@ -292,28 +287,18 @@ def reset_row(drawing, channel, cells, x, y, pattern):
         elif current:
             groups.append(current)
             current = []
-    risers = []
     for group in groups:
         low, high = group[0][1], group[-1][2]
         if group[0][0] == "M":
-            a, b = group[0][1], group[0][2]
-            drawing.rect("m2", a - 2.5, y - 0.35, b + 0.2, y - 0.05)
-            drawing.rect("m2", a - 0.05, y + 10.65, b + 0.05, y + 11.05)
-            risers += [("OUTP", a - 2.0, y - 0.2), ("FB", (a + b) / 2, y + 10.85)]
-            drawing.stack(a - 2.0, y - 0.2, "m2", "m3", "OUTP")
-            drawing.stack((a + b) / 2, y + 10.85, "m2", "m3", "FB")
+            drawing.rect("m2", low - 2.5, y - 0.35, high + 0.2, y - 0.05)
+            drawing.rect("m2", low - 0.05, y + 10.65, high + 0.05, y + 11.05)
+            channel.tap("OUTP", low - 2.0, y - 0.2, "m2")
+            channel.tap("FB", (low + high) / 2, y + 10.85, "m2")
         else:
             drawing.rect("m2", low - 0.05, y - 0.35, high + 0.05, y - 0.05)
             drawing.rect("m2", low - 0.05, y + 10.7, high + 0.05, y + 11.0)
-            drawing.stack(low + 1.0, y + 10.85, "m2", "m3", "X")
-            drawing.stack(high - 1.0, y - 0.2, "m2", "m3", "OUTP")
-            risers += [("X", low + 1.0, y + 10.85), ("OUTP", high - 1.0, y - 0.2)]
-    drawing.stack((replicas[0][0] + replicas[0][1]) / 2, y - 1.4, "m1", "m3", "VREF1")
-    risers.append(("VREF1", (replicas[0][0] + replicas[0][1]) / 2, y - 1.4))
-    drawing.stack(x + 1.6, y + 12.4, "m1", "m3", "vgf")
-    risers.append(("vgf", x + 1.6, y + 12.4))
-    for net, px, py in risers:
-        channel.riser(net, px, py)
+            channel.tap("X", low + 1.0, y + 10.85, "m2")
+            channel.tap("OUTP", high - 1.0, y - 0.2, "m2")
     return right
 
 
@@ -321,15 +306,14 @@ def reset_row(drawing, channel, cells, x, y, pattern):
 
 def unit_geometry(cell):
     mim = boxes(cell, (36, 0))[0]
-    plate = boxes(cell, LAYERS["tm1"])[0]
-    return mim[2] - mim[0], plate[0] - mim[0]
+    return mim[2] - mim[0]
 
 
 def cap_bank(drawing, channel, cell, x, y, rows, columns, top_net, bottom_net, down, gap=2.0):
     """Equal units in parallel: Metal5 bottom plates joined in one sheet, TopMetal1 top plates
     joined by bridges. The top plate leaves on a TopMetal1 tab and drops to Metal5 beside the
     sheet. down says whether the channel lies below."""
-    size, inset = unit_geometry(cell)
+    size = unit_geometry(cell)
     pitch = size + gap
     for row in range(rows):
         for column in range(columns):
@@ -339,10 +323,11 @@ def cap_bank(drawing, channel, cell, x, y, rows, columns, top_net, bottom_net, d
     for row in range(rows):
         for column in range(columns):
             cx, cy = x + column * pitch + size / 2, y + row * pitch + size / 2
+            inner, outer = size / 2 - 1, pitch - size / 2 + 1
             if column + 1 < columns:
-                drawing.rect("tm1", cx + size / 2 - 1, cy - 1, cx + pitch - size / 2 + 1, cy + 1, top_net)
+                drawing.rect("tm1", cx + inner, cy - 1, cx + outer, cy + 1, top_net)
             if row + 1 < rows:
-                drawing.rect("tm1", cx - 1, cy + size / 2 - 1, cx + 1, cy + pitch - size / 2 + 1, top_net)
+                drawing.rect("tm1", cx - 1, cy + inner, cx + 1, cy + outer, top_net)
 
     tab_x, sheet_x = x + size / 2, x + size / 2 + 5.0
     if down:
@@ -353,8 +338,8 @@ def cap_bank(drawing, channel, cell, x, y, rows, columns, top_net, bottom_net, d
         pad = edge + 1.9
     drawing.rect("tm1", tab_x - 1, plate, tab_x + 1, pad - 1 if down else pad + 1, top_net)
     drawing.stack(tab_x, pad, "m5", "tm1", top_net)
-    channel.riser(top_net, tab_x, pad, bottom="m5")
-    channel.riser(bottom_net, sheet_x, edge, bottom="m5")
+    channel.riser(top_net, tab_x, pad, layer="m5")
+    channel.riser(bottom_net, sheet_x, edge, layer="m5")
     return x + width
 
 
@@ -363,8 +348,8 @@ def signal_array(drawing, channel, unit, feedback, x, y):
     of dummies around. Every dummy has both plates on OUTP."""
     pitch, rows, columns = 13.6, 7, 11
     centre_row, centre_column = 3, 5
-    size, _ = unit_geometry(unit)
-    feedback_size, _ = unit_geometry(feedback)
+    size = unit_geometry(unit)
+    feedback_size = unit_geometry(feedback)
 
     def role(row, column):
         if row in (0, rows - 1) or column in (0, columns - 1):
@@ -396,19 +381,20 @@ def signal_array(drawing, channel, unit, feedback, x, y):
                 continue
             net = "X" if kind == "X" else "OUTP"
             if column + 1 < columns and role(row, column + 1) == kind:
-                drawing.rect("tm1", cx + 4, cy - 1, cx + pitch - 4, cy + 1, net + "_plate")
+                drawing.rect("tm1", cx + 4, cy - 1, cx + pitch - 4, cy + 1, net)
             if row + 1 < rows and role(row + 1, column) == kind:
-                drawing.rect("tm1", cx - 1, cy + 4, cx + 1, cy + pitch - 4, net + "_plate")
+                drawing.rect("tm1", cx - 1, cy + 4, cx + 1, cy + pitch - 4, net)
 
     # bottom plates: one sheet on OUTP, widened on the left for the dummy tie
     low, high = x + pitch / 2 - size / 2 - 0.6, x + columns * pitch - pitch / 2 + size / 2 + 0.6
     bottom, top = y + pitch / 2 - size / 2 - 0.6, y + rows * pitch - pitch / 2 + size / 2 + 0.6
     drawing.rect("m5", low - 4.0, bottom, high, top, "OUTP")
     cx, cy = centre(0, 0)
-    drawing.rect("tm1", low - 3.2, cy - 1, cx - 4, cy + 1, "OUTP_plate")
+    drawing.rect("tm1", low - 3.2, cy - 1, cx - 4, cy + 1, "OUTP")
     drawing.square("tv1", low - 2.2, cy, VIA["tv1"])
 
     # X and Cf leave on TopMetal2 to stacks below the sheet
+    # The FB strap crosses two Csig units, which adds a few fF from FB to X.
     for net, row, column in (("X", 1, 7), ("FB", centre_row, centre_column)):
         cx, cy = centre(row, column)
         drawing.stack(cx, cy, "tm1", "tm2", net)
@@ -416,8 +402,8 @@ def signal_array(drawing, channel, unit, feedback, x, y):
         drawing.stack(cx, bottom - 3.5, "tm1", "tm2", net)
         drawing.rect("tm1", cx - 1, bottom - 7.5, cx + 1, bottom - 2.5, net)
         drawing.stack(cx, bottom - 6.5, "m5", "tm1", net)
-        channel.riser(net, cx, bottom - 6.5, bottom="m5")
-    channel.riser("OUTP", centre(0, 3)[0], bottom, bottom="m5")
+        channel.riser(net, cx, bottom - 6.5, layer="m5")
+    channel.riser("OUTP", centre(0, 3)[0], bottom, layer="m5")
     return x + columns * pitch
 
 
@@ -428,9 +414,7 @@ def resistor(drawing, channel, cell, x, y, nets):
     drawing.place(cell, x, y, rotation=90)
     pins = boxes(cell, LAYERS["m1"])
     for (x0, y0, x1, y1), net in zip(sorted(pins, key=lambda box: -box[1]), nets):
-        px, py = x - (y0 + y1) / 2, y + (x0 + x1) / 2
-        drawing.stack(px, py, "m1", "m3", net)
-        channel.riser(net, px, py)
+        channel.tap(net, x - (y0 + y1) / 2, y + (x0 + x1) / 2)
 
 
 # the preamplifier
@@ -440,7 +424,8 @@ TRACKS = [["VDD"], ["IN"], ["F"], ["OUTP"], ["pl"], ["vpbf"], ["vcp"], ["vpb"], 
           ["IBC"], ["fn1"], ["fn2"], ["ff1"], ["ff2"], ["VSS"]]
 PORTS = ["IN", "FB", "OUTP", "X", "VREF1", "IBC", "VDD", "VSS"]
 
-PMOS = [  # name, w, l, fingers, (source, gate, drain)
+# devices as in spice/csa.spice: name, w, l, fingers, (source, gate, drain)
+PMOS = [
     ("xmpb", 9, 1, 1, ("VDD", "vpb", "vpb")),
     ("xmp6", 9, 1, 1, ("VDD", "vpb", "vfraw")),
     ("xmpcb", 4, 2, 1, ("VDD", "vcp", "vcp")),
@@ -462,7 +447,7 @@ NMOS = [
     ("xmn1", 185, 2, 18, ("VSS", "vnb", "F")),
     ("xmc1", 30, 0.5, 4, ("F", "vcn", "OUTP")),
 ]
-# bias filters, three long devices in triode each
+# bias filters
 PMOS_FILTER = [("xfp1", ("fp1", "VSS", "vpb")), ("xfp2", ("fp2", "VSS", "fp1")),
                ("xfp3", ("vpbf", "VSS", "fp2"))]
 NMOS_FILTER = [("xfn1", ("fn1", "VDD", "IBC")), ("xfn2", ("fn2", "VDD", "fn1")),
@@ -484,12 +469,15 @@ def requests():
     wanted["pfilter"] = ("pmos", {"w": "0.15u", "l": "50u", "ng": "1"})
     wanted["nfilter"] = ("nmos", {"w": "0.15u", "l": "50u", "ng": "1"})
     wanted["reset"] = ("pmos", {"w": "0.3u", "l": "10u", "ng": "1"})
+    # xmr is drawn as four single fingers in the reset row, which LVS adds up
     wanted["replica"] = ("pmos", {"w": "7.5u", "l": "10u", "ng": "1"})
+    # a well tie under 1 um wide breaks NBL.a
     wanted["ntap"] = ("ntap1", {"w": "1u", "l": "10u"})
     wanted["ptap"] = ("ptap1", {"w": "1u", "l": "10u"})
     wanted["xrf"] = ("rppd", {"w": "0.5u", "l": "88.2u", "b": "0"})
     wanted["unit"] = ("cmim", {"w": "10.3u", "l": "10.3u"})
     wanted["xcf"] = ("cmim", {"w": "12.9u", "l": "12.9u"})
+    # the 40 and 12 pF filters are split into units under the 5625 um2 of MIM.g
     wanted["xcfp"] = ("cmim", {"w": "73u", "l": "73u"})
     wanted["xcfn"] = ("cmim", {"w": "66.67u", "l": "66.67u"})
     wanted["xcff"] = ("cmim", {"w": "63.22u", "l": "63.22u"})
@@ -497,38 +485,34 @@ def requests():
 
 
 def tier(drawing, channel, cells, devices, filters, filter_cell, x, base, down):
-    """One row of transistors. Returns its right end, its height and the free x between devices."""
-    free, tallest, cursor = [], 0.0, x
+    """One row of transistors after a stack of bias filters. The filters are staggered so that
+    their risers miss each other. Returns the right end, the height and the gaps between
+    devices."""
     stagger, pitch = 3.2, 2.5
-    for index, (name, nets) in enumerate(filters):
-        device = Transistor(cells[filter_cell], nets)
+    for index, (_, nets) in enumerate(filters):
         row = index if down else len(filters) - 1 - index
-        taps = device.draw(drawing, cursor + index * stagger, base + row * pitch)
-        for net, points in taps.items():
-            for px, py in points:
-                channel.riser(net, px, py)
-    cursor += Transistor(cells[filter_cell], filters[0][1]).width + stagger * len(filters) + GAP
-    tallest = pitch * len(filters)
-    for name, w, l, fingers, nets in devices:
+        Transistor(cells[filter_cell], nets).draw(drawing, channel, x + index * stagger,
+                                                  base + row * pitch)
+    cursor = x + Transistor(cells[filter_cell], filters[0][1]).width + stagger * len(filters) + GAP
+    height, gaps = pitch * len(filters), []
+    for name, _, _, _, nets in devices:
         device = Transistor(cells[name], nets)
-        free.append(cursor - GAP / 2)
-        taps = device.draw(drawing, cursor, base, flip=name == "xm1b")
-        for net, points in taps.items():
-            for px, py in points:
-                channel.riser(net, px, py)
-        tallest = max(tallest, device.poly_y[1])
+        gaps.append(cursor - GAP / 2)
+        device.draw(drawing, channel, cursor, base, flip=name == "xm1b")
+        height = max(height, device.poly_y[1])
         cursor += device.width + GAP
-    return cursor, tallest, free
+    return cursor, height, gaps
 
 
 def build():
     cells = kit_library(requests())
     drawing = Drawing("csa")
 
-    # channel, then the PMOS tier above and the NMOS tier below it
+    # Metal4 channel, one track per net, PMOS above and NMOS below
     channel = Channel(drawing, TRACKS, 0.0)
     left = 2.0
 
+    # PMOS tier in one well, with the reset row at its end and well ties along both sides
     pmos_base = 5.0
     ntap_low = pmos_base - 3.2
     right, height, free = tier(drawing, channel, cells, PMOS, PMOS_FILTER, "pfilter", left,
@@ -537,26 +521,22 @@ def build():
     ntap_high = pmos_base + max(height, 14.5) + 1.5
     tier_right = row_right + 1.0
     for level in (ntap_low, ntap_high):
-        tie(drawing, cells["ntap"], left - 1.0, level, tier_right - left + 1.0, "VDD",
+        tie(drawing, channel, cells["ntap"], left - 1.0, level, tier_right - left + 1.0, "VDD",
             [*free, tier_right - 1.0])
-        for tap in [*free, tier_right - 1.0]:
-            channel.riser("VDD", tap, level + 0.5)
     drawing.rect("nwell", left - 1.5, ntap_low - 0.5, tier_right + 0.5, ntap_high + 1.5)
 
-    nmos_top = channel.bottom - 2.0
-    ptap_high = nmos_top - 1.0
+    # NMOS tier, shifted so that its risers miss those of the PMOS filters
+    ptap_high = channel.bottom - 3.0
     nmos_base = ptap_high - 16.0
     right, height, free = tier(drawing, channel, cells, NMOS, NMOS_FILTER, "nfilter", left + 1.8,
                                nmos_base, down=False)
     resistor(drawing, channel, cells["xrf"], right + 1.0, nmos_base + 12.0, ("vfraw", "VSS"))
     ptap_low = nmos_base - 3.0
     for level in (ptap_low, ptap_high):
-        tie(drawing, cells["ptap"], left - 1.0, level, tier_right - left + 1.0, "VSS",
+        tie(drawing, channel, cells["ptap"], left - 1.0, level, tier_right - left + 1.0, "VSS",
             [*free, tier_right - 1.0])
-        for tap in [*free, tier_right - 1.0]:
-            channel.riser("VSS", tap, level + 0.5)
 
-    # capacitors: the signal array and the small filters above, the large filters below
+    # signal array and the small filters above, the large filters below
     caps_low = ntap_high + 12.0
     array_right = signal_array(drawing, channel, cells["unit"], cells["xcf"], left, caps_low)
     after = cap_bank(drawing, channel, cells["xcfp"], array_right + 4.0, caps_low + 8.0, 1, 1,
@@ -570,6 +550,7 @@ def build():
              "vfref", "VSS", down=False)
 
     channel.draw()
+
     for port in PORTS:
         track, _ = channel.y[port]
         low, _ = channel.ends[port]
