@@ -25,6 +25,8 @@ layout-png: gds
 
 test: pytest signoff pending
 
+signoff: gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

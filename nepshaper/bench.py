@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from nepshaper import measure
-from nepshaper.channel import RESET, Channel, loop_gain, signal_devices
+from nepshaper.channel import RESET, Channel, input_devices, loop_gain, signal_devices
 from nepshaper.measure import Capture, MeasurementError
 from nepshaper.sim import Corner, SimulationError
 from nepshaper.trim import GAIN_START, TAU_START, TrimError, trim, trim_tau
@@ -166,8 +166,9 @@ def bench_noise(corner, args):
     for block in BLOCKS:
         share = sum(value ** 2 for name, value in parts.items() if f".xchan.x{block}." in name)
         report(f"enc_{block}_e", np.sqrt(share) / per_electron_v, 4)
+    inputs = input_devices(corner.netlist)
     flicker = sum(value ** 2 for name, value in generators.items()
-                  if re.search(r"\.xcsa\.xm1[ab]\..*_flicker$", name))
+                  if re.search(r"\.xcsa\.(" + "|".join(inputs) + r")\..*_flicker$", name))
     report("enc_input_flicker_e", np.sqrt(flicker) / per_electron_v, 4)
     report("enc_e", rms_v / per_electron_v, 4)
 

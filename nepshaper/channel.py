@@ -12,7 +12,13 @@ TOP = ("xdut IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL
        "nepshaper")
 FIXTURE = ".include benches/fixture.spice"
 INNER = {"OUT": "v(OUT)", "OUTP": "v(xdut.xchan.outp)", "VREF1": "v(xdut.xchan.vref1)"}
-RESET = "@n.xdut.xchan.xcsa.xmf.nsg13_lv_pmos[ids]"
+RESET = "i(v.xdut.vreset)"
+# the top level with a zero-volt source between IN and the feedback end FB, so that the
+# reset's current is read at its pin whatever the extraction calls the device
+PROBED_TOP = """.subckt nepshaper_probed IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL CMON VDD VSS
+xchan IN fb sum1 sum1 sum2 sum2 OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL CMON VDD VSS chan
+vreset IN fb 0
+.ends nepshaper_probed"""
 CMON_STRAY = "ccmon CMON 0 4p\nrcmon CMON 0 1g"
 TRANSIENT = ".option method=gear reltol=1e-4"
 
@@ -147,7 +153,8 @@ class Channel:
         probes = dict(INNER, **(extra or {}))
         run = self._run("op")
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet)
-        body = "\n".join([TOP, FIXTURE, cal_static(0), CMON_STRAY, "iq 0 IN 0"])
+        top = PROBED_TOP + "\n" + TOP.replace("nepshaper", "nepshaper_probed")
+        body = "\n".join([top, FIXTURE, cal_static(0), CMON_STRAY, "iq 0 IN 0"])
         control = "op\n" + "\n".join(f"print {probe}" for probe in probes.values())
         log = run.simulate(run.deck(body, control, setup.params(self.corner),
                                     f"operating point at {self.corner.name}"))
@@ -236,6 +243,27 @@ def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
 
 
 SIGNAL_STAGES = ("stage1", "stage2")
+
+
+def input_devices(netlist):
+    """Instance names of the csa's MOS whose gate is IN, as the netlist or its extraction
+    names them."""
+    names = set()
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "csa"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            if words[2] == "in":
+                names.add(words[0])
+    if not names:
+        raise SimulationError(f"no device of the csa has its gate on IN in {netlist}")
+    return names
 
 
 def signal_devices(netlist, stages=SIGNAL_STAGES):
