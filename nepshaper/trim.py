@@ -53,7 +53,7 @@ class TrimResult:
 
 def tau_factor(code):
     """Shaping time constants at a TAU code, relative to code 3."""
-    return 0.82 + 0.06 * code
+    return 1.0 + 0.085 * (code - 3)
 
 
 def nearest_code(measured, target):

@@ -19,21 +19,22 @@ XMT tail bias_filtered VSS VSS sg13_lv_nmos w=60u l=2u ng=10 as=13.2p ad=11.4p p
 * at ff_hot leaves no room for a low gm/id device, and the resistors are quieter than the pmos.
 XM1 mirror INM2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 22 at 30 ua for white noise, 480 um2 against flicker, l between the 2u and 4u rows
 XM2 drive VREF2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ matches xm1
-XRS3 VDD source3 VSS rppd w=1u l=15.3u b=0 $ 4 kohm, 0.12 v drop, gm*rs about 2.4
-XRS4 VDD source4 VSS rppd w=1u l=15.3u b=0 $ matches xrs3
-XM3 mirror mirror source3 source3 sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u $ gm/id 20, own well, short l keeps the mirror pole well above the crossover, vsg 0.32 v at ff_hot
-XM4 drive mirror source4 source4 sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u $ matches xm3
+XRS3 VDD source3 VSS rppd w=1u l=3.83u b=0 $ 4 kohm, 0.12 v drop, gm*rs about 2.4
+XRS4 VDD source4 VSS rppd w=1u l=3.83u b=0 $ matches xrs3
+XM3 mirror mirror source3 source3 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ gm/id 20, own well, short l keeps the mirror pole well above the crossover, vsg 0.32 v at ff_hot
+XM4 drive mirror source4 source4 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ matches xm3
 
 * output stage
-XM6 OUT drive VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15 as=30p ad=30p ps=166u pd=166u $ 155 ua at gm/id 14, its 2.2 ma/v holds the right-half-plane zero near 30 mhz
-XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=138u l=2u ng=23 as=27.12p ad=27.12p ps=153u pd=153u $ 23x diode, 155 ua, gm/id 14 keeps the floor under 0.15 v
-XCOUT OUT VSS cap_cmim w=63.19u l=63.19u $ 6 pf, with the 2 pf load it sets the output noise bandwidth
+XM6 OUT drive VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ 155 ua at gm/id 14, its 2.2 ma/v holds the right-half-plane zero near 30 mhz
+XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=196u l=2u ng=28 as=39.34p ad=37.24p ps=221.2u pd=206.6u $ 23x diode, 155 ua, gm/id 14 keeps the floor under 0.15 v
+ $ 6 pf, with the 2 pf load it sets the output noise bandwidth
 
 * miller compensation
 * No nulling resistor is used, because its thermal noise would reach OUT with unity gain up to the
 * output pole. The zero stays in the right half plane, six times above the crossover.
-XCC1 drive OUT cap_cmim w=63.19u l=63.19u $ 6 pf, half of cc, the kit's cmim stops at 8 pf
-XCC2 drive OUT cap_cmim w=63.19u l=63.19u $ 6 pf, 12 pf in all for a 4.6 mhz loop crossover
+XRZ drive null VSS rppd w=1u l=7.65u b=0
+XCC1 null OUT cap_cmim w=19.5u l=19.5u $ 6 pf, half of cc, the kit's cmim stops at 8 pf
+XCC2 null OUT cap_cmim w=19.5u l=19.5u $ 6 pf, 12 pf in all for a 4.6 mhz loop crossover
 
 * tau controls
 XIN0 tau0_n TAU0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level only
@@ -44,10 +45,10 @@ XIN2 tau2_n TAU2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XIP2 tau2_n TAU2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static level only
 
 * input resistor r2, 15 kohm at code 3
-XR2B V1 r2_3 VSS rppd w=1u l=47.6u b=0 $ 0.82 r2
-XR2S2 r2_3 r2_2 VSS rppd w=1u l=13.74u b=0 $ 0.24 r2
-XR2S1 r2_2 r2_1 VSS rppd w=1u l=6.733u b=0 $ 0.12 r2
-XR2S0 r2_1 SUM2 VSS rppd w=1u l=3.23u b=0 $ 0.06 r2
+XR2B V1 r2_3 VSS rppd w=1u l=42.127u b=0 $ 0.82 r2
+XR2S2 r2_3 r2_2 VSS rppd w=1u l=19.080u b=0 $ 0.24 r2
+XR2S1 r2_2 r2_1 VSS rppd w=1u l=9.406u b=0 $ 0.12 r2
+XR2S0 r2_1 SUM2 VSS rppd w=1u l=4.569u b=0 $ 0.06 r2
 
 * r2 segment switches
 * Each pmos sits in its own n-well tied to the summing-node side, because the switched nodes rest
@@ -60,10 +61,10 @@ XS2N2 r2_3 tau2_n r2_2 VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p p
 XS2P2 r2_3 TAU2 r2_2 r2_2 sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2p0
 
 * feedback resistor r3, 60 kohm at code 3
-XR3S0 SUM2 r3_1 VSS rppd w=1u l=13.74u b=0 $ 0.06 r3
-XR3S1 r3_1 r3_2 VSS rppd w=1u l=27.75u b=0 $ 0.12 r3
-XR3S2 r3_2 r3_3 VSS rppd w=1u l=55.77u b=0 $ 0.24 r3
-XR3B r3_3 OUT VSS rppd w=1u l=191.2u b=0 $ 0.82 r3
+XR3S0 SUM2 r3_1 VSS rppd w=1u l=19.080u b=0 $ 0.06 r3
+XR3S1 r3_1 r3_2 VSS rppd w=1u l=38.428u b=0 $ 0.12 r3
+XR3S2 r3_2 r3_3 VSS rppd w=1u l=77.125u b=0 $ 0.24 r3
+XR3B r3_3 OUT VSS rppd w=1u l=169.313u b=0 $ 0.82 r3
 
 * r3 segment switches, a quarter of the r2 ones so that r3/r2 holds at every code
 XS3N0 r3_1 tau0_n SUM2 VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2n0 for four times the segment
