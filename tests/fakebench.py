@@ -7,7 +7,7 @@ from synthetic import pulse_capture, ramp_capture
 CINJ_F = 50e-15
 CAL_STEP_V = 0.1
 TEST_CHARGE_FC = CINJ_F * CAL_STEP_V * 1e15
-SHAPING_US = 0.9
+SHAPING_US = 0.85
 DELAY_US = 0.01
 LINEAR_GAINS = {code: 8.0 + 0.25 * code for code in GAIN_CODES}
 

@@ -10,7 +10,7 @@ from synthetic import ramp_capture, read_case
 # chosen codes
 
 def test_tau_factor_table():
-    assert [round(tau_factor(code), 2) for code in range(8)] == [0.82, 0.88, 0.94, 1.0, 1.06, 1.12, 1.18, 1.24]
+    assert [round(tau_factor(code), 3) for code in range(8)] == [0.745, 0.83, 0.915, 1.0, 1.085, 1.17, 1.255, 1.34]
 
 
 def test_trim_picks_known_codes():
@@ -44,9 +44,9 @@ def test_gain_target_either_side_of_midpoint(target, code):
     assert trim(FakeBench(), target_gain_mv_fc=target).gain_code == code
 
 
-@pytest.mark.parametrize("target, code", [(0.989, 4), (0.993, 5)])
+@pytest.mark.parametrize("target, code", [(0.966, 4), (0.971, 5)])
 def test_tau_target_either_side_of_midpoint(target, code):
-    assert (peaking_us(4) + peaking_us(5)) / 2 == pytest.approx(0.991)
+    assert (peaking_us(4) + peaking_us(5)) / 2 == pytest.approx(0.968375)
     assert trim(FakeBench(), target_tpeak_us=target).tau_code == code
     assert trim_tau(FakeBench(), target_tpeak_us=target)[0] == code
 
