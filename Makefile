@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/nepshaper.sim.channel/spec/channel/tt
 
-.PHONY: all channel plots gds layout-png test pytest signoff pending gmid clean
+.PHONY: all channel plots gds layout-png crossings test pytest signoff pending gmid clean
 
 all: channel
 
@@ -22,6 +22,15 @@ gds:
 
 layout-png: gds
 	$(PYTHON) layout/plot.py
+
+# shortest bench of each row at the crossings of the specified ranges, schematic, outside CI
+CROSSINGS := ff_hot_low,ss_bcs,ff_wcs,tt_capwcs,tt_capbcs,ss_hot_wcs,ff_cold_bcs
+CROSSING_BENCHES := dc trim noise csa_loop sh1_loop sh2_loop startup channel cal_width power linearity pulse
+
+crossings:
+	mkdir -p build
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 --schematic --out build/crossings 2>&1 | tee build/crossings.log
 
 test: pytest signoff pending
 
