@@ -42,7 +42,7 @@ xcbase VBASE VSS cap_cmim w=20u l=20u
 
 * output stage reference, ratio of r3 to r2
 xrb vref1_copy VREF2 VSS rppd w=0.5u l=18.96u b=0 $ 10 kohm, low for noise
-xra VBASE VREF2 VSS rppd w=0.5u l=36.3u b=0 $ 19 kohm, plus 21 kohm of the baseline divider makes 4 times rb
+xra VBASE VREF2 VSS rppd w=0.5u l=46.98u b=0 $ 24 kohm, plus 21 kohm of the baseline divider makes 4.5 times rb
 xcref2 VREF2 VSS cap_cmim w=73u l=73u $ 8 pf, takes the divider's noise above the shaping band
 
 .ends bias

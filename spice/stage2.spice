@@ -3,7 +3,7 @@
 .subckt stage2 V1 SUM2 INM2 OUT VREF2 IB2 TAU0 TAU1 TAU2 VDD VSS
 
 * bias
-XMB IB2 IB2 VSS VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 5 ua diode, gm/id 15, l 2u for mirror accuracy
+XMB IB2 IB2 VSS VSS sg13_lv_nmos w=7u l=2u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 5 ua diode, gm/id 15, keeps 50 mv over its vdsat at ff, 85 c
 
 * bias filter
 * The tail and the output sink take their gate through 0.8 mohm of triode nmos, because the noise
@@ -12,29 +12,29 @@ XMB IB2 IB2 VSS VSS sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=1
 XFN1 IB2 VDD filter1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate on vdd, 0.27 mohm at tt
 XFN2 filter1 VDD filter2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xfn1
 XFN3 filter2 VDD bias_filtered VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xfn1
-XMT tail bias_filtered VSS VSS sg13_lv_nmos w=60u l=2u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ 10x diode for 60 ua tail, vds 0.3 v at the lowest common mode
+XMT tail bias_filtered VSS VSS sg13_lv_nmos w=84u l=2u ng=12 as=18.06p ad=15.96p ps=103.2u pd=88.56u $ 12x diode, 68 ua tail at tt
 
 * input pair and degenerated mirror
-* The mirror runs at gm/id 20 over 4 kohm source resistors, because the common mode near 0.95 v
-* at ff_hot leaves no room for a low gm/id device, and the resistors are quieter than the pmos.
-XM1 mirror INM2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 22 at 30 ua for white noise, 480 um2 against flicker, l between the 2u and 4u rows
+* The mirror runs at gm/id 20 over 1 kohm source resistors, because the common mode near 0.7 v
+* at ff, 85 c and 1.08 v leaves the pair no room for a larger drop. Narrow mirror devices keep
+* their pole well above the 25 mhz crossover.
+XM1 mirror INM2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 22 at 34 ua for white noise, 480 um2 against flicker, l between the 2u and 4u rows
 XM2 drive VREF2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ matches xm1
-XRS3 VDD source3 VSS rppd w=1u l=3.83u b=0 $ 4 kohm, 0.12 v drop, gm*rs about 2.4
+XRS3 VDD source3 VSS rppd w=1u l=3.83u b=0 $ 1 kohm, 28 mv drop
 XRS4 VDD source4 VSS rppd w=1u l=3.83u b=0 $ matches xrs3
-XM3 mirror mirror source3 source3 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ gm/id 20, own well, short l keeps the mirror pole well above the crossover, vsg 0.32 v at ff_hot
+XM3 mirror mirror source3 source3 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ gm/id 20, own well, vsg 0.3 v at ff_hot
 XM4 drive mirror source4 source4 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ matches xm3
 
 * output stage
-XM6 OUT drive VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ 155 ua at gm/id 14, its 2.2 ma/v holds the right-half-plane zero near 30 mhz
-XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=196u l=2u ng=28 as=39.34p ad=37.24p ps=221.2u pd=206.6u $ 23x diode, 155 ua, gm/id 14 keeps the floor under 0.15 v
- $ 6 pf, with the 2 pf load it sets the output noise bandwidth
+XM6 OUT drive VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ gm/id 16 at 210 ua, its gm sets the output pole with 2 pf and c3
+XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=212u l=2u ng=24 as=42.93p ad=40.28p ps=239.4u pd=221.1u $ 210 ua at tt, wide for a low vdsat at the bottom of the swing
 
 * miller compensation
-* No nulling resistor is used, because its thermal noise would reach OUT with unity gain up to the
-* output pole. The zero stays in the right half plane, six times above the crossover.
-XRZ drive null VSS rppd w=1u l=7.65u b=0
-XCC1 null OUT cap_cmim w=19.5u l=19.5u $ 6 pf, half of cc, the kit's cmim stops at 8 pf
-XCC2 null OUT cap_cmim w=19.5u l=19.5u $ 6 pf, 12 pf in all for a 4.6 mhz loop crossover
+* The 2 kohm nulling resistor moves the zero into the left half plane near the output pole. Its
+* noise is well below the pair's.
+XRZ drive null VSS rppd w=1u l=8.29u b=0 $ 2.2 kohm
+XCC1 null OUT cap_cmim w=20.1u l=20.1u $ 0.6 pf, half of cc
+XCC2 null OUT cap_cmim w=20.1u l=20.1u $ 1.2 pf in all, 25 mhz loop crossover for a loop gain above 50 at 325 khz
 
 * tau controls
 XIN0 tau0_n TAU0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level only
@@ -44,27 +44,27 @@ XIP1 tau1_n TAU1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XIN2 tau2_n TAU2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level only
 XIP2 tau2_n TAU2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static level only
 
-* input resistor r2, 15 kohm at code 3
-XR2B V1 r2_3 VSS rppd w=1u l=42.127u b=0 $ 0.82 r2
-XR2S2 r2_3 r2_2 VSS rppd w=1u l=19.080u b=0 $ 0.24 r2
-XR2S1 r2_2 r2_1 VSS rppd w=1u l=9.406u b=0 $ 0.12 r2
-XR2S0 r2_1 SUM2 VSS rppd w=1u l=4.569u b=0 $ 0.06 r2
+* input resistor r2, 13 kohm at code 3, r3/r2 = 4.5
+XR2B V1 r2_3 VSS rppd w=1u l=37.416u b=0 $ 0.745 r2
+XR2S2 r2_3 r2_2 VSS rppd w=1u l=16.930u b=0 $ 0.34 r2
+XR2S1 r2_2 r2_1 VSS rppd w=1u l=8.331u b=0 $ 0.17 r2
+XR2S0 r2_1 SUM2 VSS rppd w=1u l=4.031u b=0 $ 0.085 r2
 
 * r2 segment switches
 * Each pmos sits in its own n-well tied to the summing-node side, because the switched nodes rest
 * near 0.6 v at ss_cold where a well on vdd would double the on-resistance.
-XS2N0 r2_1 tau0_n SUM2 VSS sg13_lv_nmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ with xs2p0, 37 ohm or 4% of its segment at ss_cold
-XS2P0 r2_1 TAU0 SUM2 SUM2 sg13_lv_pmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ with xs2n0, 37 ohm or 4% of its segment at ss_cold
+XS2N0 r2_1 tau0_n SUM2 VSS sg13_lv_nmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ with xs2p0, 37 ohm or 3 % of its segment at ss_cold
+XS2P0 r2_1 TAU0 SUM2 SUM2 sg13_lv_pmos w=480u l=0.13u ng=96 as=92.7p ad=91.2p ps=527.1u pd=516.5u $ with xs2n0, 37 ohm or 3 % of its segment at ss_cold
 XS2N1 r2_2 tau1_n r2_1 VSS sg13_lv_nmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u $ half of xs2n0 for twice the segment
 XS2P1 r2_2 TAU1 r2_1 r2_1 sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u $ half of xs2p0 for twice the segment
 XS2N2 r2_3 tau2_n r2_2 VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2n0
 XS2P2 r2_3 TAU2 r2_2 r2_2 sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2p0
 
-* feedback resistor r3, 60 kohm at code 3
-XR3S0 SUM2 r3_1 VSS rppd w=1u l=19.080u b=0 $ 0.06 r3
-XR3S1 r3_1 r3_2 VSS rppd w=1u l=38.428u b=0 $ 0.12 r3
-XR3S2 r3_2 r3_3 VSS rppd w=1u l=77.125u b=0 $ 0.24 r3
-XR3B r3_3 OUT VSS rppd w=1u l=169.313u b=0 $ 0.82 r3
+* feedback resistor r3, 58.5 kohm at code 3
+XR3S0 SUM2 r3_1 VSS rppd w=1u l=19.080u b=0 $ 0.085 r3
+XR3S1 r3_1 r3_2 VSS rppd w=1u l=38.428u b=0 $ 0.17 r3
+XR3S2 r3_2 r3_3 VSS rppd w=1u l=77.125u b=0 $ 0.34 r3
+XR3B r3_3 OUT VSS rppd w=1u l=169.313u b=0 $ 0.745 r3
 
 * r3 segment switches, a quarter of the r2 ones so that r3/r2 holds at every code
 XS3N0 r3_1 tau0_n SUM2 VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ quarter of xs2n0 for four times the segment
@@ -76,6 +76,6 @@ XS3P2 r3_3 TAU2 r3_2 r3_2 sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.
 
 * integrating capacitor, bottom plates on the driven output
 XC3A SUM2 OUT cap_cmim w=52.12u l=52.12u $ 4.08 pf, half of c3
-XC3B SUM2 OUT cap_cmim w=52.12u l=52.12u $ 4.08 pf, c3 = 8.17 pf and r3 c3 = 0.49 us
+XC3B SUM2 OUT cap_cmim w=52.12u l=52.12u $ 4.08 pf, c3 = 8.17 pf and r3 c3 = 0.48 us
 
 .ends stage2
