@@ -21,19 +21,20 @@ xmp2 IB2 pd VDD VDD sg13_lv_pmos w=24u l=10u ng=2 as=8.16p ad=4.56p ps=49.36u pd
 
 * input device replica
 * The replica runs at the input device's density (0.5 ua/um, 20 um fingers, l 0.5 um), so VREF1
-* follows the dc level of IN. A second leg of the same size feeds only the VREF2 divider, because
-* the divider's current would otherwise move VREF1 and with it the reset's saturation current.
-xmref VREF1 VREF1 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ 20 ua at the input density
+* follows the dc level of IN. It also feeds the VREF2 divider, because a separate copy for the
+* divider left its noise uncorrelated with VREF1 and doubled the bias block's share of the ENC.
+* At 40 ua the divider's 1 to 3 ua move VREF1 by under 4 mv.
+xmref1 VREF1 VREF1 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ 20 ua at the input density
+xmref2 VREF1 VREF1 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ second half, 40 ua in all
 xmnref1 xmnref1_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
 xmnref1c VREF1 IBIAS xmnref1_low VSS sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 xmnref2 xmnref2_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
 xmnref2c VREF1 IBIAS xmnref2_low VSS sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmnref3 xmnref3_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
+xmnref3c VREF1 IBIAS xmnref3_low VSS sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmnref4 xmnref4_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
+xmnref4c VREF1 IBIAS xmnref4_low VSS sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 xcref VREF1 VSS cap_cmim w=20u l=20u $ 0.6 pf against switching
-xmbuf vref1_copy vref1_copy VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ as xmref
-xmnbuf1 xmnbuf1_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
-xmnbuf1c vref1_copy IBIAS xmnbuf1_low VSS sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-xmnbuf2 xmnbuf2_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
-xmnbuf2c vref1_copy IBIAS xmnbuf2_low VSS sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * baseline at 0.7 vdd
 xrtop VDD VBASE VSS rppd w=0.5u l=57.4u b=0 $ 30 kohm
@@ -41,7 +42,7 @@ xrbot VBASE VSS VSS rppd w=0.5u l=134.4u b=0 $ 70 kohm, 12 ua through the pair
 xcbase VBASE VSS cap_cmim w=20u l=20u
 
 * output stage reference, ratio of r3 to r2
-xrb vref1_copy VREF2 VSS rppd w=0.5u l=18.96u b=0 $ 10 kohm, low for noise
+xrb VREF1 VREF2 VSS rppd w=0.5u l=18.96u b=0 $ 10 kohm, low for noise
 xra VBASE VREF2 VSS rppd w=0.5u l=46.98u b=0 $ 24 kohm, plus 21 kohm of the baseline divider makes 4.5 times rb
 xcref2 VREF2 VSS cap_cmim w=73u l=73u $ 8 pf, takes the divider's noise above the shaping band
 
