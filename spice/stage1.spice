@@ -10,7 +10,7 @@ Xsink V1 IB1 VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=4
 * input pair and mirror
 Xinm mirror INM1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ gm/id 24 at 27 ua for white noise, 256 um2 for 1/f
 Xinp first VREF1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ matched to xinm
-Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ gm/id 14, vsg 0.37 v at ff, 85 c leaves the pair 50 mv at 1.08 v
+Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ gm/id 14, the low vsg leaves the pair its 50 mv at ff, 85 c and 1.08 v
 Xload first mirror VDD VDD sg13_lv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ matched to xload_diode
 
 * output stage

@@ -15,13 +15,13 @@ XFN3 filter2 VDD bias_filtered VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=
 XMT tail bias_filtered VSS VSS sg13_lv_nmos w=84u l=2u ng=12 as=18.06p ad=15.96p ps=103.2u pd=88.56u $ 12x diode, 68 ua tail at tt
 
 * input pair and degenerated mirror
-* The mirror runs at gm/id 20 over 1 kohm source resistors, because the common mode near 0.7 v
+* The mirror runs at gm/id 20 over 0.8 kohm source resistors, because the common mode near 0.7 v
 * at ff, 85 c and 1.08 v leaves the pair no room for a larger drop. Narrow mirror devices keep
 * their pole well above the 25 mhz crossover.
 XM1 mirror INM2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 22 at 34 ua for white noise, 480 um2 against flicker, l between the 2u and 4u rows
 XM2 drive VREF2 tail VSS sg13_lv_nmos w=160u l=3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ matches xm1
-XRS3 VDD source3 VSS rppd w=1u l=3.83u b=0 $ 1 kohm, 28 mv drop
-XRS4 VDD source4 VSS rppd w=1u l=3.83u b=0 $ matches xrs3
+XRS3 VDD source3 VSS rppd w=1u l=2.84u b=0 $ 0.8 kohm, 27 mv drop
+XRS4 VDD source4 VSS rppd w=1u l=2.84u b=0 $ matches xrs3
 XM3 mirror mirror source3 source3 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ gm/id 20, own well, vsg 0.3 v at ff_hot
 XM4 drive mirror source4 source4 sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ matches xm3
 
@@ -30,8 +30,7 @@ XM6 OUT drive VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=
 XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=212u l=2u ng=24 as=42.93p ad=40.28p ps=239.4u pd=221.1u $ 210 ua at tt, wide for a low vdsat at the bottom of the swing
 
 * miller compensation
-* The 2 kohm nulling resistor moves the zero into the left half plane near the output pole. Its
-* noise is well below the pair's.
+* The nulling resistor moves the zero into the left half plane near the output pole.
 XRZ drive null VSS rppd w=1u l=8.29u b=0 $ 2.2 kohm
 XCC1 null OUT cap_cmim w=20.1u l=20.1u $ 0.6 pf, half of cc
 XCC2 null OUT cap_cmim w=20.1u l=20.1u $ 1.2 pf in all, 25 mhz loop crossover for a loop gain above 50 at 325 khz
