@@ -23,7 +23,7 @@ xmp2 IB2 pd VDD VDD sg13_lv_pmos w=24u l=10u ng=2 as=8.16p ad=4.56p ps=49.36u pd
 * The replica runs at the input device's density (0.5 ua/um, 20 um fingers, l 0.5 um), so VREF1
 * follows the dc level of IN. It also feeds the VREF2 divider, because a separate copy for the
 * divider left its noise uncorrelated with VREF1 and doubled the bias block's share of the ENC.
-* At 40 ua the divider's 1 to 3 ua move VREF1 by under 4 mv.
+* At 40 ua the divider moves VREF1 by 4 mv at most (ss, -20 c).
 xmref1 VREF1 VREF1 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ 20 ua at the input density
 xmref2 VREF1 VREF1 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ second half, 40 ua in all
 xmnref1 xmnref1_low IBIAS VSS VSS sg13_lv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 10 ua unit
