@@ -121,3 +121,34 @@ gain code 3 at ff_hot). The input device's gate current is the cause: at ff_hot 
    reference current. Not kept.
 
 The row stays in ``signoff/pending`` with its best figure, 302 e at ff_hot.
+
+Shaper speed and its noise
+--------------------------
+
+The shaper amplifiers were made fast enough for a loop gain above 50 at 325 kHz, with the
+output stage's COUT removed and its Miller capacitance cut from 12 pF to 1.2 pF. The price
+was noise: at ff_hot the output stage's share of the ENC rose from 54 e to 125 e, because the
+amplifier's own noise now reaches OUT with a gain near 1 up to the loop's crossover. Every
+figure below is from the noise, sh1_loop, sh2_loop and pulse benches on the schematic.
+
+1. A separate VREF1 replica leg that fed only the VREF2 divider made the two references'
+   noise uncorrelated, so it no longer cancelled at OUT. The bias share rose from 46 to 93 e
+   at tt and the ENC at tt to 302 e. One replica of 40 µA feeds the divider again, and the
+   divider moves VREF1 by 1 to 4 mV.
+2. An 800 kΩ and 10 pF filter on both stages' positive inputs raised the ENC from 287 to
+   307 e at tt, because at 325 kHz the filter resistor's own noise exceeds the reference
+   noise it removes. Not kept.
+3. Twice the output stage's Miller capacitance lowered its share at ff_hot from 122 to 103 e
+   (92 e without the nulling resistor), but the loop gain at 325 kHz fell to about 27. Not
+   kept.
+4. A wider stage 1 drive device gave only 1.5 mV more of Vds − Vdsat at ff_hot, because its
+   Vdsat sits at its weak-inversion floor near 0.14 V at 85 °C. The gain was moved to the
+   output stage instead (R1/Rd 2.76, R3/R2 4.5), which lowers V1's swing.
+5. A stage 1 zero resistor of 10 to 15 kΩ left 26° of phase margin at ss_cold, because the
+   zero fell below the crossover. It is 2 kΩ.
+6. A 12 µm output-stage bias diode left its own Vds − Vdsat at 34 mV and ran the stage 2
+   currents 40 % high. Reverted to 7 µm.
+7. NMOS bias mirrors of 10 µm alone still copied 4.6 to 6.4 % high, and a self-cascode with
+   an 8/2 µm top device 4 to 10 %. The 64/1 µm top device copies within 1 %.
+8. A Miller capacitance of 0.73 pF in the output stage left 39 to 44° of phase margin. Not
+   kept.
