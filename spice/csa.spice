@@ -3,88 +3,132 @@
 .subckt csa IN FB OUTP X VREF1 IBC VDD VSS
 
 * input device, two mirrored halves
-xm1a F IN VDD VDD sg13_lv_pmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u $ gm/id 18 at 250 ua each, gate area near detector match
-xm1b F IN VDD VDD sg13_lv_pmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u $ second half of the input device
+xm1a F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd=203.7u $ 100 ua at the density of the VREF1 replica, 180 um2 of gate in both halves, near capacitive match at 5 pf with less gate current
+xm1b F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd=203.7u $ second half of the input device
 
 * folding sink and cascode
-xmn1 F vnb VSS VSS sg13_lv_nmos w=185u l=2u ng=18 as=38.23p ad=35.15p ps=213u pd=191.8u $ 600 ua, l 2 so the fold node loses little signal current, gm/id 10 keeps its noise under half the input device
-xmc1 OUTP vcn F VSS sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u $ 100 ua at gm/id 15, its low input resistance takes most of the signal current
+xmn1 F vnb VSS VSS sg13_lv_nmos w=372u l=2u ng=31 as=72.48p ad=72.48p ps=396.1u pd=396.1u $ 230 ua, low vdsat leaves the cascode room at full scale on 1.08 v
+xmc1 OUTP vcn F VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ wide for a low vgs under the boost pair and a low vdsat
 
 * cascoded load
-xmp3 pl vpbf VDD VDD sg13_lv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u $ 100 ua at gm/id 14, low drop for the fast hot corner
-xmp4 OUTP vcp pl VDD sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ gm/id 18 cascode, low drop
+xmp3 pl vpbf VDD VDD sg13_lv_pmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u $ 30 ua at low vdsat, the fast hot corner leaves the load stack 0.37 v
+xmp4 OUTP vcp pl VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * bias from the 10 ua pin current
-xmnb IBC IBC VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode at the sink density, ratio 60, sink width set by simulation for the narrow-finger effect
-xmn2 vpb IBC VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua for the load diode
-xmn3 vcp IBC VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 ua for the pmos cascode diode
-xmpb vpb vpb VDD VDD sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ load density, ratio 20
-xmpcb vcp vcp VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ vsg 0.15 v above the cascode's leaves the load in saturation
-xmp6 vfraw vpb VDD VDD sg13_lv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua into the fold reference
-xrf vfraw VSS VSS rppd w=0.5u l=88.2u b=0 $ 46 kohm sets the fold node to 0.23 v, just above the sink's saturation
+xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
+xmn2 vpb IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua
+xmn3 vcp IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua
+xmpb vpb vpb VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ load density
+xmpcb vcp vcp VDD VDD sg13_lv_pmos w=9u l=3u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ vsg above the cascode's by the load's vds
+
+* fold reference, 6 of 17 units of VREF1
+xrf1 VREF1 fr1 VSS rhigh w=0.5u l=20u b=0 $ 17 equal units, 0.353 of VREF1 puts the fold node inside its window at every corner
+xrf2 fr1 fr2 VSS rhigh w=0.5u l=20u b=0
+xrf3 fr2 fr3 VSS rhigh w=0.5u l=20u b=0
+xrf4 fr3 fr4 VSS rhigh w=0.5u l=20u b=0
+xrf5 fr4 fr5 VSS rhigh w=0.5u l=20u b=0
+xrf6 fr5 fr6 VSS rhigh w=0.5u l=20u b=0
+xrf7 fr6 fr7 VSS rhigh w=0.5u l=20u b=0
+xrf8 fr7 fr8 VSS rhigh w=0.5u l=20u b=0
+xrf9 fr8 fr9 VSS rhigh w=0.5u l=20u b=0
+xrf10 fr9 fr10 VSS rhigh w=0.5u l=20u b=0
+xrf11 fr10 vfraw VSS rhigh w=0.5u l=20u b=0
+xrf12 vfraw fr12 VSS rhigh w=0.5u l=20u b=0
+xrf13 fr12 fr13 VSS rhigh w=0.5u l=20u b=0
+xrf14 fr13 fr14 VSS rhigh w=0.5u l=20u b=0
+xrf15 fr14 fr15 VSS rhigh w=0.5u l=20u b=0
+xrf16 fr15 fr16 VSS rhigh w=0.5u l=20u b=0
+xrf17 fr16 VSS VSS rhigh w=0.5u l=20u b=0
+
+* gate bias of the triode filters
+xmpg vgn vpb VDD VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 ua
+xmg1 vgn vgn gs VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
+xmg2 gs gs VSS VSS sg13_lv_nmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ sink density, gs sits at the sink gate
 
 * cascode gain boost, holds the fold node at vfref
-xmbt bt vpb VDD VDD sg13_lv_pmos w=72u l=1u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u $ 40 ua tail, the boost pair's noise sits on the fold node
-xmb1 bm vfref bt VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ gm/id 20 at 20 ua, area for flicker, pmos works at the low fold level
-xmb2 vcn F bt VDD sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, long for flicker, wide enough to leave the pair 0.15 v
+xmbt bt vpb VDD VDD sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ 40 ua tail
+xmb1 bm vfref bt VDD sg13_lv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ narrow so its vsg clears the cascode's vgs, long for flicker
+xmb2 vcn F bt VDD sg13_lv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, long for flicker
 xmb4 vcn bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
 * bias filters, the mirror ratios would carry the reference noise into the fold node
-xfn1 IBC VDD fn1 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 9 mohm
-xfn2 fn1 VDD fn2 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfn3 fn2 VDD vnb VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 9 mohm in two
+xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcfn vnb VSS cap_cmim w=163.3u l=163.3u $ 40 pf, the filter's own noise in band falls with its capacitance
+* start-up bypasses of the two slow filters, off once the fold node and the load's drain settle
+xst IBC F vnb VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsp vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfp1 vpb VSS fp1 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 30 mohm
 xfp2 fp1 VSS fp2 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfp3 fp2 VSS vpbf VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcfp vpbf VDD cap_cmim w=73u l=73u $ 8 pf
-xff1 vfraw VDD ff1 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 9 mohm
-xff2 ff1 VDD ff2 VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xff3 ff2 VDD vfref VSS sg13_lv_nmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xff1 vfraw vgn ff1 VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xff2 ff1 vgn vfref VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcff vfref VSS cap_cmim w=89.4u l=89.4u $ 12 pf
 
 * feedback
 xcf FB OUTP cap_cmim w=12.9u l=12.9u $ 250 ff
-xmf FB vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long reset device, saturates at isat
+xmf FB vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long reset device, saturates at isat
 
-* reset gate replica
-xmr vgf vgf VREF1 VDD sg13_lv_pmos w=30u l=10u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u $ 100 reset widths, isat near 0.9 na
-xmnr vgf IBC VSS VSS sg13_lv_nmos w=0.3u l=34u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ replica current, 100 times isat
+* reset gate replica, its source follows IN
+xmr vgf vgf VRS VDD sg13_lv_pmos w=30u l=5u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u $ 100 reset devices as fingers of the reset's own width
+xmnr vgf vrn VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 100 times isat
+xmrs VRS vrp VDD VDD sg13_lv_pmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ the same current into VRS, ota0 carries only the error
+xmrd vrn vrn VSS VSS sg13_lv_nmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ 1 ua, weak inversion so xmnr saturates at the low vgf of ss_cold
+xmrp vrn vpb VDD VDD sg13_lv_pmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u $ 0.45 ua sets isat, twice the dc current at IN at ff, 85 c, 1.08 v
+xmrq vrp vrp VDD VDD sg13_lv_pmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
+xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=4u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth less for its higher vds
 xcgf vgf VSS cap_cmim w=10.3u l=10.3u $ filters the reset gate
 
+* ota0, follower from IN to VRS
+xa1 da IN ta VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa2 VRS VRS ta VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3 da da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xa4 VRS da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ low vsg keeps the pair in saturation with IN high at 1.32 v
+xat ta IBC VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 4 ua tail
+xcrs VRS VSS cap_cmim w=25.8u l=25.8u $ 1 pf
+
+* clamp of VRS near VREF1, so that a high IN after start-up finds the reset with overdrive
+* each clamp device sits in its own well on its source, so vcl keeps the sink in saturation at ss_cold
+xcl VSS vcl VRS VRS sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcld vcl vcl VREF1 VREF1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xclk vcl vrn VSS VSS sg13_lv_nmos w=3.2u l=4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua
+xclp VRS vrp VDD VDD sg13_lv_pmos w=3.2u l=4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua, returns the clamp's current at rest
+
 * pole-zero copies, one instance each for mismatch
-xpz1 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz2 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz3 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz4 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz5 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz6 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz7 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz8 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz9 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz10 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz11 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz12 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz13 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz14 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz15 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz16 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz17 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz18 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz19 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz20 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz21 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz22 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz23 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz24 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz25 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz26 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz27 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz28 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz29 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz30 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz31 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz32 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz1 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz2 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz3 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz4 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz5 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz6 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz7 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz8 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz9 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz10 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz11 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz12 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz13 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz14 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz15 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz16 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz17 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz18 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz19 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz20 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz21 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz22 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz23 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz24 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz25 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz26 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz27 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz28 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz29 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz30 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz31 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpz32 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * fixed part of csig, 42 units of 0.16 pf
 xcs1 X OUTP cap_cmim w=10.3u l=10.3u
