@@ -7,19 +7,19 @@ xm1a F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd
 xm1b F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd=203.7u $ second half of the input device
 
 * folding sink and cascode
-xmn1 F vnb VSS VSS sg13_lv_nmos w=372u l=2u ng=31 as=72.48p ad=72.48p ps=396.1u pd=396.1u $ 230 ua, low vdsat leaves the cascode room at full scale on 1.08 v
+xmn1 F vnb VSS VSS sg13_lv_nmos w=360u l=2u ng=30 as=72p ad=68.4p ps=396u pd=371.4u $ 225 ua, low vdsat leaves the cascode room at full scale on 1.08 v
 xmc1 OUTP vcn F VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ wide for a low vgs under the boost pair and a low vdsat
 
 * cascoded load
-xmp3 pl vpbf VDD VDD sg13_lv_pmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u $ 30 ua at low vdsat, the fast hot corner leaves the load stack 0.37 v
+xmp3 pl vpbf VDD VDD sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u $ 24 ua at low vdsat, the fast hot corner leaves the load stack 0.37 v
 xmp4 OUTP vcp pl VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * bias from the 10 ua pin current
 xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
-xmn2 vpb IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua
+xmn2 vpb IBC VSS VSS sg13_lv_nmos w=18u l=4u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ 5 ua, long against the high vds of the fast hot corner
 xmn3 vcp IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua
 xmpb vpb vpb VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ load density
-xmpcb vcp vcp VDD VDD sg13_lv_pmos w=9u l=3u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ vsg above the cascode's by the load's vds
+xmpcb vcp vcp VDD VDD sg13_lv_pmos w=10.5u l=3u ng=1 as=3.57p ad=3.57p ps=21.68u pd=21.68u $ vsg above the cascode's by the load's vds
 
 * fold reference, 6 of 17 units of VREF1
 xrf1 VREF1 fr1 VSS rhigh w=0.5u l=20u b=0 $ 17 equal units, 0.353 of VREF1 puts the fold node inside its window at every corner
@@ -42,7 +42,7 @@ xrf17 fr16 VSS VSS rhigh w=0.5u l=20u b=0
 
 * gate bias of the triode filters
 xmpg vgn vpb VDD VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 ua
-xmg1 vgn vgn gs VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
+xmg1 vgn vgn gs VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
 xmg2 gs gs VSS VSS sg13_lv_nmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ sink density, gs sits at the sink gate
 
 * cascode gain boost, holds the fold node at vfref
@@ -53,16 +53,18 @@ xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=1
 xmb4 vcn bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * bias filters, the mirror ratios would carry the reference noise into the fold node
-xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 9 mohm in two
-xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 20 mohm in two
+xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcfn vnb VSS cap_cmim w=163.3u l=163.3u $ 40 pf, the filter's own noise in band falls with its capacitance
 * start-up bypasses of the two slow filters, off once the fold node and the load's drain settle
-xst IBC F vnb VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* xst is long because the fast hot corner leaves it only just below threshold at rest, where it adds to the filter's noise
+xst IBC F st VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xst2 st F vnb VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsp vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfp1 vpb VSS fp1 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 30 mohm
 xfp2 fp1 VSS fp2 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfp3 fp2 VSS vpbf VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcfp vpbf VDD cap_cmim w=73u l=73u $ 8 pf
+xcfp vpbf VDD cap_cmim w=103u l=103u $ 16 pf
 xff1 vfraw vgn ff1 VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xff2 ff1 vgn vfref VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcff vfref VSS cap_cmim w=89.4u l=89.4u $ 12 pf
@@ -73,17 +75,17 @@ xmf FB vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u p
 
 * reset gate replica, its source follows IN
 xmr vgf vgf VRS VDD sg13_lv_pmos w=30u l=5u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u $ 100 reset devices as fingers of the reset's own width
-xmnr vgf vrn VSS VSS sg13_lv_nmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 100 times isat
+xmnr vgf vrn VSS VSS sg13_lv_nmos w=0.4u l=16u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 100 times isat, long so that isat holds as vgf moves with the supply
 xmrs VRS vrp VDD VDD sg13_lv_pmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ the same current into VRS, ota0 carries only the error
-xmrd vrn vrn VSS VSS sg13_lv_nmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ 1 ua, weak inversion so xmnr saturates at the low vgf of ss_cold
-xmrp vrn vpb VDD VDD sg13_lv_pmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u $ 0.45 ua sets isat, twice the dc current at IN at ff, 85 c, 1.08 v
+xmrd vrn vrn VSS VSS sg13_lv_nmos w=4u l=16u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ weak inversion so xmnr saturates at the low vgf of ss_cold
+xmrp vrn vpb VDD VDD sg13_lv_pmos w=7u l=4u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ sets isat, 1.9 times the dc current at IN at ff, 85 c, 1.08 v
 xmrq vrp vrp VDD VDD sg13_lv_pmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=4u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth less for its higher vds
+xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=16u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth less for its higher vds
 xcgf vgf VSS cap_cmim w=10.3u l=10.3u $ filters the reset gate
 
 * ota0, follower from IN to VRS
-xa1 da IN ta VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa2 VRS VRS ta VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1 da IN ta VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small gate, its tunnelling noise lands on IN
+xa2 VRS VRS ta VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa3 da da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xa4 VRS da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ low vsg keeps the pair in saturation with IN high at 1.32 v
 xat ta IBC VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 4 ua tail
@@ -93,7 +95,7 @@ xcrs VRS VSS cap_cmim w=25.8u l=25.8u $ 1 pf
 * each clamp device sits in its own well on its source, so vcl keeps the sink in saturation at ss_cold
 xcl VSS vcl VRS VRS sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcld vcl vcl VREF1 VREF1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xclk vcl vrn VSS VSS sg13_lv_nmos w=3.2u l=4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua
+xclk vcl vrn VSS VSS sg13_lv_nmos w=3.2u l=16u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua
 xclp VRS vrp VDD VDD sg13_lv_pmos w=3.2u l=4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua, returns the clamp's current at rest
 
 * pole-zero copies, one instance each for mismatch
