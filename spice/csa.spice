@@ -7,12 +7,12 @@ xm1a F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd
 xm1b F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd=203.7u $ second half of the input device
 
 * folding sink and cascode
-xmn1 F vnb VSS VSS sg13_lv_nmos w=360u l=2u ng=30 as=72p ad=68.4p ps=396u pd=371.4u $ 225 ua, low vdsat leaves the cascode room at full scale on 1.08 v
+xmn1 F vnb VSS VSS sg13_lv_nmos w=360u l=2u ng=30 as=72p ad=68.4p ps=396u pd=371.4u $ 230 ua, low vdsat leaves the cascode room at full scale on 1.08 v
 xmc1 OUTP vcn F VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ wide for a low vgs under the boost pair and a low vdsat
 
 * cascoded load
 xmp3 pl vpbf VDD VDD sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u $ 24 ua at low vdsat, the fast hot corner leaves the load stack 0.37 v
-xmp4 OUTP vcp pl VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
+xmp4 OUTP vcp pl VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ wide for a low vdsat in the 0.37 v of the fast hot corner
 
 * bias from the 10 ua pin current
 xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
@@ -42,7 +42,7 @@ xrf17 fr16 VSS VSS rhigh w=0.5u l=20u b=0
 
 * gate bias of the triode filters
 xmpg vgn vpb VDD VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 ua
-xmg1 vgn vgn gs VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
+xmg1 vgn vgn gs VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
 xmg2 gs gs VSS VSS sg13_lv_nmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ sink density, gs sits at the sink gate
 
 * cascode gain boost, holds the fold node at vfref
@@ -53,47 +53,46 @@ xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=1
 xmb4 vcn bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * bias filters, the mirror ratios would carry the reference noise into the fold node
-xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 20 mohm in two
-xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 9 mohm in two
+xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcfn vnb VSS cap_cmim w=163.3u l=163.3u $ 40 pf, the filter's own noise in band falls with its capacitance
 * start-up bypasses of the two slow filters, off once the fold node and the load's drain settle
 * xst is long because the fast hot corner leaves it only just below threshold at rest, where it adds to the filter's noise
-xst IBC F st VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xst2 st F vnb VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsp vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xst IBC F vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate on F, which sits at vdd until the sink conducts
+xsp vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, a small current is enough for 16 pf
 xfp1 vpb VSS fp1 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 30 mohm
 xfp2 fp1 VSS fp2 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfp3 fp2 VSS vpbf VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcfp vpbf VDD cap_cmim w=103u l=103u $ 16 pf
-xff1 vfraw vgn ff1 VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcfp vpbf VDD cap_cmim w=73u l=73u $ 8 pf
+xff1 vfraw vgn ff1 VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 5 mohm in two
 xff2 ff1 vgn vfref VSS sg13_lv_nmos w=0.15u l=25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcff vfref VSS cap_cmim w=89.4u l=89.4u $ 12 pf
 
 * feedback
 xcf FB OUTP cap_cmim w=12.9u l=12.9u $ 250 ff
-xmf FB vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long reset device, saturates at isat
+xmf FB vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset, l 5 with its copies so that the replica leaves xmnr room at ss_cold
 
 * reset gate replica, its source follows IN
 xmr vgf vgf VRS VDD sg13_lv_pmos w=30u l=5u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u $ 100 reset devices as fingers of the reset's own width
 xmnr vgf vrn VSS VSS sg13_lv_nmos w=0.4u l=16u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 100 times isat, long so that isat holds as vgf moves with the supply
 xmrs VRS vrp VDD VDD sg13_lv_pmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ the same current into VRS, ota0 carries only the error
 xmrd vrn vrn VSS VSS sg13_lv_nmos w=4u l=16u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ weak inversion so xmnr saturates at the low vgf of ss_cold
-xmrp vrn vpb VDD VDD sg13_lv_pmos w=7u l=4u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ sets isat, 1.9 times the dc current at IN at ff, 85 c, 1.08 v
-xmrq vrp vrp VDD VDD sg13_lv_pmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=16u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth less for its higher vds
+xmrp vrn vpb VDD VDD sg13_lv_pmos w=6.8u l=4u ng=1 as=2.312p ad=2.312p ps=14.28u pd=14.28u $ sets isat, 1.85 times the dc current at IN at ff, 85 c, 1.08 v
+xmrq vrp vrp VDD VDD sg13_lv_pmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ fingers of xmrs's width
+xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=16u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth narrower against its higher vds
 xcgf vgf VSS cap_cmim w=10.3u l=10.3u $ filters the reset gate
 
 * ota0, follower from IN to VRS
 xa1 da IN ta VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small gate, its tunnelling noise lands on IN
 xa2 VRS VRS ta VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa3 da da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xa3 da da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ wide for a low vsg
 xa4 VRS da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ low vsg keeps the pair in saturation with IN high at 1.32 v
 xat ta IBC VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 4 ua tail
 xcrs VRS VSS cap_cmim w=25.8u l=25.8u $ 1 pf
 
 * clamp of VRS near VREF1, so that a high IN after start-up finds the reset with overdrive
-* each clamp device sits in its own well on its source, so vcl keeps the sink in saturation at ss_cold
-xcl VSS vcl VRS VRS sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* each clamp device sits in its own well on its source, so that vcl leaves xclk in saturation at ss_cold
+xcl VSS vcl VRS VRS sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ sinks the surplus of ota0 once VRS passes VREF1 by about 40 mv
 xcld vcl vcl VREF1 VREF1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xclk vcl vrn VSS VSS sg13_lv_nmos w=3.2u l=16u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua
 xclp VRS vrp VDD VDD sg13_lv_pmos w=3.2u l=4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1 ua, returns the clamp's current at rest
