@@ -55,7 +55,7 @@ xmb4 vcn bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=
 * bias filters, the mirror ratios would carry the reference noise into the fold node
 xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near threshold, about 9 mohm in two
 xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcfn vnb VSS cap_cmim w=163.3u l=163.3u $ 40 pf, the filter's own noise in band falls with its capacitance
+xcfn vnb VSS cap_cmim w=182.6u l=182.6u $ 50 pf, the filter's own noise in band falls with its capacitance
 * start-up bypasses of the two slow filters, off once the fold node and the load's drain settle
 * xst is long because the fast hot corner leaves it only just below threshold at rest, where it adds to the filter's noise
 xst IBC F vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate on F, which sits at vdd until the sink conducts
@@ -77,14 +77,14 @@ xmr vgf vgf VRS VDD sg13_lv_pmos w=30u l=5u ng=100 as=5.79p ad=5.7p ps=69.2u pd=
 xmnr vgf vrn VSS VSS sg13_lv_nmos w=0.4u l=16u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 100 times isat, long so that isat holds as vgf moves with the supply
 xmrs VRS vrp VDD VDD sg13_lv_pmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ the same current into VRS, ota0 carries only the error
 xmrd vrn vrn VSS VSS sg13_lv_nmos w=4u l=16u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ weak inversion so xmnr saturates at the low vgf of ss_cold
-xmrp vrn vpb VDD VDD sg13_lv_pmos w=6.8u l=4u ng=1 as=2.312p ad=2.312p ps=14.28u pd=14.28u $ sets isat, 1.85 times the dc current at IN at ff, 85 c, 1.08 v
+xmrp vrn vpb VDD VDD sg13_lv_pmos w=6.8u l=4u ng=1 as=2.312p ad=2.312p ps=14.28u pd=14.28u $ sets isat, 1.8 times the dc current at IN at ff, 85 c, 1.08 v
 xmrq vrp vrp VDD VDD sg13_lv_pmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ fingers of xmrs's width
 xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=16u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth narrower against its higher vds
 xcgf vgf VSS cap_cmim w=10.3u l=10.3u $ filters the reset gate
 
 * ota0, follower from IN to VRS
-xa1 da IN ta VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small gate, its tunnelling noise lands on IN
-xa2 VRS VRS ta VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1 da IN ta VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small gate, its tunnelling noise lands on IN
+xa2 VRS VRS ta VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa3 da da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ wide for a low vsg
 xa4 VRS da VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ low vsg keeps the pair in saturation with IN high at 1.32 v
 xat ta IBC VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ 4 ua tail
