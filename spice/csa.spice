@@ -16,7 +16,7 @@ xmp4 OUTP vcp pl VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=3
 
 * bias from the 10 ua pin current
 xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
-xmn2 vpb IBC VSS VSS sg13_lv_nmos w=18u l=4u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ 5 ua, long against the high vds of the fast hot corner
+xmn2 vpb IBC VSS VSS sg13_lv_nmos w=18u l=4u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ 7 ua, long against the high vds of the fast hot corner
 xmn3 vcp IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua
 xmpb vpb vpb VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ load density
 xmpcb vcp vcp VDD VDD sg13_lv_pmos w=10.5u l=3u ng=1 as=3.57p ad=3.57p ps=21.68u pd=21.68u $ vsg above the cascode's by the load's vds
@@ -41,12 +41,12 @@ xrf16 fr15 fr16 VSS rhigh w=0.5u l=20u b=0
 xrf17 fr16 VSS VSS rhigh w=0.5u l=20u b=0
 
 * gate bias of the triode filters
-xmpg vgn vpb VDD VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1 ua
+xmpg vgn vpb VDD VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1.5 ua
 xmg1 vgn vgn gs VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
 xmg2 gs gs VSS VSS sg13_lv_nmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ sink density, gs sits at the sink gate
 
 * cascode gain boost, holds the fold node at vfref
-xmbt bt vpb VDD VDD sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ 40 ua tail
+xmbt bt vpb VDD VDD sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ 60 ua tail
 xmb1 bm vfref bt VDD sg13_lv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ narrow so its vsg clears the cascode's vgs, long for flicker
 xmb2 vcn F bt VDD sg13_lv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, long for flicker
