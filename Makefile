@@ -30,7 +30,7 @@ CROSSING_BENCHES := dc trim noise csa_loop sh1_loop sh2_loop startup channel cal
 crossings:
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--samples 0 --schematic --out build/crossings 2>&1 | tee build/crossings.log
+		--samples 0 --schematic -j 5 --out build/crossings 2>&1 | tee build/crossings.log
 
 test: pytest signoff pending
 
