@@ -4,17 +4,17 @@
 
 * bias
 Xbias IB1 IB1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 ua diode, gm/id 13
-Xtail tail IB1 VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 10 diode units, 54 ua at tt, gm/id 24 for the pair
-Xsink V1 IB1 VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 10 diode units, 58 ua at tt, enough current for gm of xdrive into r2
+Xtail tail IB1 VSS VSS sg13_lv_nmos w=48u l=2u ng=12 as=10.56p ad=9.12p ps=62.88u pd=52.56u $ 12 diode units, 65 ua at tt, lower white noise of the pair
+Xsink V1 IB1 VSS VSS sg13_lv_nmos w=48u l=2u ng=12 as=10.56p ad=9.12p ps=62.88u pd=52.56u $ 12 diode units, 70 ua at tt, enough current for gm of xdrive into the 6.5 kohm r2
 
 * input pair and mirror
-Xinm mirror INM1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ gm/id 24 at 27 ua for white noise, 256 um2 for 1/f
+Xinm mirror INM1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ 32 ua for white noise, 256 um2 for 1/f
 Xinp first VREF1 tail VSS sg13_lv_nmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ matched to xinm
-Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ gm/id 14, the low vsg leaves the pair its 50 mv at ff, 85 c and 1.08 v
-Xload first mirror VDD VDD sg13_lv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u $ matched to xload_diode
+Xload_diode mirror mirror VDD VDD sg13_lv_pmos w=144u l=2.5u ng=8 as=32.76p ad=27.36p ps=183.6u pd=147u $ 360 um2 against flicker, low gm for white noise, the vsg still leaves the pair its 50 mv at ff, 85 c and 1.08 v
+Xload first mirror VDD VDD sg13_lv_pmos w=144u l=2.5u ng=8 as=32.76p ad=27.36p ps=183.6u pd=147u $ matched to xload_diode
 
 * output stage
-Xdrive V1 first VDD VDD sg13_lv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u $ gm/id 20 at 57 ua for the gain into r2, wide for the lowest vdsat at the top of the swing
+Xdrive V1 first VDD VDD sg13_lv_pmos w=480u l=0.5u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u $ 70 ua for the gain into r2, wide for the lowest vdsat at the top of the swing
 XRzero first comp VSS rppd w=0.5u l=7.65u b=0 $ 2 kohm, near 1/gm of xdrive, pushes the miller zero past the crossover
 XCcomp comp V1 cap_cmim w=25.8u l=25.8u $ 1 pf, 40 mhz crossover for a loop gain above 50 at 325 khz
 
