@@ -152,3 +152,39 @@ figure below is from the noise, sh1_loop, sh2_loop and pulse benches on the sche
    an 8/2 µm top device 4 to 10 %. The 64/1 µm top device copies within 1 %.
 8. A Miller capacitance of 0.73 pF in the output stage left 39 to 44° of phase margin. Not
    kept.
+
+Output-stage noise bandwidth
+----------------------------
+
+After the speed-up, 119 e of the output stage's 134 e at ff_hot lay above 3 MHz: the
+amplifier's own noise reached OUT with a gain near 1 up to the 47 MHz loop crossover, and the
+2.2 kΩ nulling resistor's noise up to the end of the noise integral (50 e alone). The fix is
+a 0.6 pF direct Miller capacitance with a tee of two 6.9 pF capacitors and 10 kΩ to VDD,
+which adds 3.5 pF above about 1 MHz, so the crossover falls to about 18 MHz while the loop
+gain at 325 kHz stays above 50. R2 and R3 were halved against their current noise. The ENC
+at ff_hot fell from 318.8 to 299.7 e (noise bench, schematic). Larger tee capacitors gave
+about 1 e less but a loop gain of 30 to 36, and a 3 µm stage 1 mirror 0.4 e less but 47 mV of
+margin for the pair at ff, 85 °C, 1.08 V. Neither was kept.
+
+Preamplifier bias and the reset reference
+-----------------------------------------
+
+The attempts on the preamplifier while its reset was referred to IN, all on the schematic:
+
+1. An input device of two 350/0.4 µm halves sat 9 mV off VREF1, because its length differs
+   from the replica's.
+2. A fold reference made of a dense diode less a follower tracked temperature 2.4 times too
+   steeply and left the cascode 5 mV at full scale at ss, 85 °C, 1.08 V with wcs passives.
+   With a 50 kΩ rppd added, the fold node moved 24 mV with the resistor corner. The fold
+   node is now 6/17 of VREF1 through rhigh units.
+3. Low-overdrive bias filters without a bypass left the sink off after the supply ramp at
+   tt with 10 pF, because the filter passes only about 20 nA.
+4. Raising the filters' gate bias for speed drew 2.8 nA of gate leakage per device at ff_hot
+   and shifted the bias 7 mV.
+5. A 10 µm start-up bypass gave 126 to 313 µs of start-up but 60 e of noise at ff_hot (ENC
+   306.8 e). Two 80 µm devices in series gave 25 e but 1042 µs at ff, 85 °C, 1.08 V with
+   10 pF. Two 40 µm devices are kept.
+6. Isat against the ENC at ff_hot: 2.4 times the DC current gave 314.1 e, 2.0 times
+   300.8 e, 1.9 times 301.1 e. Isat is 1.8 times with a 50 pF sink filter.
+7. A 16 pF load-gate filter took over 1 ms to settle at tt.
+8. A 24/1 µm gain-boost pair gave 27 e of flicker noise each. It is 48/2 µm.
