@@ -93,6 +93,14 @@ class Drawing:
             self.owned[layer].append((net, (x0, y0, x1, y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
 
+    def clear(self, layer, x0, y0, x1, y1):
+        """Whether a shape fits here without coming near any other."""
+        gap = SPACE[layer]
+        for _, (a0, b0, a1, b1) in self.owned[layer]:
+            if max(a0 - x1, x0 - a1, b0 - y1, y0 - b1) < gap:
+                return False
+        return True
+
     def square(self, layer, x, y, size, net=None):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
@@ -143,6 +151,22 @@ class Channel:
         self.drawing.rect(layer, x - RISER / 2, y, x + RISER / 2, track, net)
         self.drawing.stack(x, track, layer, "m4", net)
         low, high = self.ends.get(net, (x, x))
+        self.ends[net] = (min(low, x), max(high, x))
+
+    def join(self, other, net, step=0.5):
+        """A Metal3 drop from this channel's track of net to the other's, placed at the first free
+        place outward from the middle of both tracks' common span."""
+        top, bottom = self.y[net][0], other.y[net][0]
+        (low, high), (other_low, other_high) = self.ends[net], other.ends[net]
+        middle = (max(low, other_low) + min(high, other_high)) / 2
+        for index in range(2000):
+            x = grid(middle + (index + 1) // 2 * step * (1 if index % 2 else -1))
+            if self.drawing.clear("m3", x - 0.2, bottom - 0.2, x + 0.2, top + 0.2):
+                break
+        else:
+            raise ValueError(f"no place to join {net}")
+        self.drawing.stack(x, top, "m3", "m4", net)
+        other.riser(net, x, top)
         self.ends[net] = (min(low, x), max(high, x))
 
     def draw(self, margin=1.0):
@@ -222,84 +246,89 @@ TIE = 10.0
 
 
 def tie(drawing, channel, device, x, y, length, net, taps):
-    """A horizontal well or substrate tie of 10 um pieces, with Metal3 pads at taps (x)."""
+    """A horizontal well or substrate tie of 10 um pieces, with Metal3 pads at taps (x). Returns
+    the right end, which can pass x + length by up to one piece."""
     pieces = int(length / TIE + 0.999)
     for piece in range(pieces):
         drawing.place(device, x + (piece + 1) * TIE, y, rotation=90)
     drawing.rect("m1", x + 0.18, y + 0.08, x + pieces * TIE - 0.18, y + 0.92)
     for tap in taps:
         channel.tap(net, tap, y + 0.5)
+    return x + pieces * TIE
 
 
 # reset row: Mf, its replica and the pole-zero copies
 
 ROW_GAP = 0.36
+RESET_LENGTH = 5.0
 
 
 def reset_row(drawing, channel, cells, x, y, pattern):
-    """One row of devices turned upright under a common poly gate, from pattern: D dummy, P
-    pole-zero copy, M Mf, R replica finger. Returns the right end."""
-    widths = {"D": 0.3, "P": 0.3, "M": 0.3, "R": 7.5}
+    """One row of 0.3 um devices turned upright under a common poly gate, from pattern: D dummy,
+    P pole-zero copy, M Mf, R replica finger. Returns the right end."""
+    length = RESET_LENGTH
     columns = []
     cursor = x + 1.2
     for kind in pattern:
-        drawing.place(cells["replica" if kind == "R" else "reset"], cursor + widths[kind], y,
-                      rotation=90)
-        columns.append((kind, cursor, cursor + widths[kind]))
-        cursor += widths[kind] + ROW_GAP
+        drawing.place(cells["reset"], cursor + 0.3, y, rotation=90)
+        columns.append((kind, cursor, cursor + 0.3))
+        cursor += 0.3 + ROW_GAP
     right = cursor - ROW_GAP + 1.2
-    drawing.rect("poly", x + 0.2, y + 0.34, right - 0.2, y + 10.34)
-    drawing.rect("psd", x, y - 0.3, right, y + 10.98)
+    drawing.rect("poly", x + 0.2, y + 0.34, right - 0.2, y + length + 0.34)
+    drawing.rect("psd", x, y - 0.3, right, y + length + 0.98)
 
     # gate contacts at both ends
     # Every terminal of a dummy is on vgf, so LVS drops the dummies.
     for end in (x + 0.4, right - 0.56):
-        for cy in (2.0, 4.0, 6.0, 8.0):
+        for index in range(int(length) - 1):
+            cy = 1.0 + index
             drawing.rect("cont", end, y + cy, end + 0.16, y + cy + 0.16)
-        drawing.rect("m1", end - 0.05, y + 0.07, end + 0.21, y + 12.6)
-    drawing.rect("m1", x + 0.35, y + 12.2, right - 0.35, y + 12.6)
+        drawing.rect("m1", end - 0.05, y + 0.07, end + 0.21, y + length + 2.6)
+    drawing.rect("m1", x + 0.35, y + length + 2.2, right - 0.35, y + length + 2.6)
     dummies = [(a, b) for kind, a, b in columns if kind == "D"]
     for low, high in ((x + 0.35, dummies[1][1]), (dummies[2][0], right - 0.35)):
         drawing.rect("m1", low, y + 0.07, high, y + 0.23)
-        drawing.rect("m1", low, y + 10.45, high, y + 10.61)
+        drawing.rect("m1", low, y + length + 0.45, high, y + length + 0.61)
 
-    # source and drain straps
+    # copies and Mf: Via1 pads at both ends
+    # replica fingers: Metal1 down to a VRS bar and up to the vgf bar
     for kind, a, b in columns:
         if kind in "PM":
             drawing.rect("m1", a, y - 0.4, b, y + 0.23)
             drawing.rect("v1", a + 0.055, y - 0.3, b - 0.055, y - 0.11)
-            drawing.rect("m1", a, y + 10.45, b, y + 11.05)
-            drawing.rect("v1", a + 0.055, y + 10.755, b - 0.055, y + 10.945)
+            drawing.rect("m1", a, y + length + 0.45, b, y + length + 1.05)
+            drawing.rect("v1", a + 0.055, y + length + 0.755, b - 0.055, y + length + 0.945)
         if kind == "R":
-            middle = (a + b) / 2
-            drawing.rect("m1", middle - 0.75, y - 1.6, middle + 0.75, y + 0.23)
-            drawing.rect("m1", middle - 0.75, y + 10.45, middle + 0.75, y + 12.6)
-    replicas = [(a + b) / 2 for kind, a, b in columns if kind == "R"]
-    drawing.rect("m1", replicas[0] - 0.75, y - 1.6, replicas[-1] + 0.75, y - 1.2)
-    channel.tap("VREF1", replicas[0], y - 1.4)
-    channel.tap("vgf", x + 1.6, y + 12.4)
+            drawing.rect("m1", a, y - 1.6, b, y + 0.23)
+            drawing.rect("m1", a, y + length + 0.45, b, y + length + 2.6)
+    replicas = [(a, b) for kind, a, b in columns if kind == "R"]
+    drawing.rect("m1", replicas[0][0], y - 1.6, replicas[-1][1], y - 1.2)
+    channel.tap("VRS", replicas[0][0] + 0.15, y - 1.4)
+    channel.tap("vgf", x + 1.6, y + length + 2.4)
 
-    # Metal2 bars over each run of copies between replica fingers, and over Mf
-    groups, current = [], []
-    for kind, a, b in columns:
-        if kind in "PM":
-            current.append((kind, a, b))
-        elif current:
-            groups.append(current)
-            current = []
-    for group in groups:
-        low, high = group[0][1], group[-1][2]
-        if group[0][0] == "M":
-            drawing.rect("m2", low - 2.5, y - 0.35, high + 0.2, y - 0.05)
-            drawing.rect("m2", low - 0.05, y + 10.65, high + 0.05, y + 11.05)
-            channel.tap("OUTP", low - 2.0, y - 0.2, "m2")
-            channel.tap("FB", (low + high) / 2, y + 10.85, "m2")
-        else:
-            drawing.rect("m2", low - 0.05, y - 0.35, high + 0.05, y - 0.05)
-            drawing.rect("m2", low - 0.05, y + 10.7, high + 0.05, y + 11.0)
-            channel.tap("X", low + 1.0, y + 10.85, "m2")
-            channel.tap("OUTP", high - 1.0, y - 0.2, "m2")
+    # OUTP on one Metal2 bar below, X on two bars above broken at Mf
+    copies = [(a, b) for kind, a, b in columns if kind in "PM"]
+    drawing.rect("m2", copies[0][0] - 0.05, y - 0.35, copies[-1][1] + 0.05, y - 0.05)
+    (mf_low, mf_high), = [(a, b) for kind, a, b in columns if kind == "M"]
+    drawing.rect("m2", mf_low - 0.05, y + length + 0.65, mf_high + 0.05, y + length + 1.05)
+    channel.tap("FB", (mf_low + mf_high) / 2, y + length + 0.85, "m2")
+    for side in ([c for c in copies if c[1] < mf_low], [c for c in copies if c[0] > mf_high]):
+        low, high = side[0][0], side[-1][1]
+        drawing.rect("m2", low - 0.05, y + length + 0.7, high + 0.05, y + length + 1.0)
+        channel.tap("X", (low + high) / 2 + 0.33, y + length + 0.85, "m2")
+    for tap in (copies[0][0] + 0.15, copies[len(copies) // 4][0] + 0.15,
+                copies[-len(copies) // 4][0] + 0.15, copies[-1][0] + 0.15):
+        channel.tap("OUTP", tap, y - 0.2, "m2")
     return right
+
+
+def reset_pattern(copies=32, replicas=100):
+    """Mf in the middle, the copies spread evenly among the replica fingers on either side, and
+    two dummies at each end."""
+    half = (copies + replicas) // 2
+    picks = {round((index + 0.5) * half / (copies // 2) - 0.5) for index in range(copies // 2)}
+    left = "".join("P" if column in picks else "R" for column in range(half))
+    return "DD" + left + "M" + left[::-1] + "DD"
 
 
 # capacitors
@@ -407,53 +436,98 @@ def signal_array(drawing, channel, unit, feedback, x, y):
     return x + columns * pitch
 
 
-def resistor(drawing, channel, cell, x, y, nets):
-    """A straight rppd laid along x, its ends tapped to the channel above."""
-    (_, _), (_, length) = cell.bounding_box()
-    x += length
-    drawing.place(cell, x, y, rotation=90)
-    pins = boxes(cell, LAYERS["m1"])
-    for (x0, y0, x1, y1), net in zip(sorted(pins, key=lambda box: -box[1]), nets):
-        channel.tap(net, x - (y0 + y1) / 2, y + (x0 + x1) / 2)
+def divider(drawing, channel, cell, x, y, count, taps):
+    """Equal upright resistors in series, joined at alternate ends by Metal1, with the chain's
+    ends and inner taps taken to the channel above. taps maps a joint (after that many units,
+    from 0 to count) to its net. Returns the right end."""
+    pitch = 2.0
+    heads = sorted(boxes(cell, LAYERS["m1"]), key=lambda box: box[1])
+    for index in range(count):
+        drawing.place(cell, x + index * pitch, y)
+
+    def head(index, end):
+        x0, y0, x1, y1 = heads[end]
+        return x + index * pitch + x0, y + y0, x + index * pitch + x1, y + y1
+
+    # joint k sits between unit k - 1 and unit k, at the top for the first and odd joints
+    for joint, net in taps.items():
+        x0, y0, x1, y1 = head(min(joint, count - 1), 1 if joint % 2 == 0 else 0)
+        centre = (x0 + x1) / 2
+        if 0 < joint < count:
+            centre -= pitch / 2
+        channel.tap(net, centre, (y0 + y1) / 2)
+    for joint in range(1, count):
+        end = 1 if joint % 2 == 0 else 0
+        x0, y0, _, y1 = head(joint - 1, end)
+        _, _, x1, _ = head(joint, end)
+        drawing.rect("m1", x0, y0, x1, y1)
+    return x + count * pitch
 
 
 # the preamplifier
 
-TRACKS = [["VDD"], ["IN"], ["F"], ["OUTP"], ["pl"], ["vpbf"], ["vcp"], ["vpb"], ["fp1", "vfraw"],
-          ["fp2", "bt"], ["bm"], ["vfref"], ["vcn"], ["FB"], ["vgf"], ["X"], ["VREF1"], ["vnb"],
-          ["IBC"], ["fn1"], ["fn2"], ["ff1"], ["ff2"], ["VSS"]]
+# Metal4 tracks of the PMOS half above and of the NMOS half below
+# A net in both halves has a track in each, joined by one drop, so that the risers of one tier
+# never cross those of the other.
+UPPER_TRACKS = [["VDD"], ["pl"], ["vpbf"], ["fp1"], ["fp2"], ["bt"], ["FB"], ["X"], ["IN"], ["F"],
+                ["OUTP"], ["vcp"], ["vpb"], ["bm"], ["vcn"], ["vfref"], ["vgf"], ["VRS"], ["vcl"],
+                ["da"], ["vrp"], ["vgn"], ["VREF1"], ["vrn"], ["VSS"]]
+LOWER_TRACKS = [["IN"], ["F"], ["OUTP"], ["vcp"], ["vpb"], ["bm"], ["vcn"], ["vfref"], ["vgf"],
+                ["VRS"], ["vcl"], ["da"], ["vrp"], ["vgn"], ["VREF1"], ["vrn"], ["vfraw"], ["vnb"],
+                ["IBC"], ["fn1"], ["ff1"], ["ta"], ["gs"], ["VSS"]]
 PORTS = ["IN", "FB", "OUTP", "X", "VREF1", "IBC", "VDD", "VSS"]
 
 # devices as in spice/csa.spice: name, w, l, fingers, (source, gate, drain)
 PMOS = [
-    ("xmpb", 9, 1, 1, ("VDD", "vpb", "vpb")),
-    ("xmp6", 9, 1, 1, ("VDD", "vpb", "vfraw")),
-    ("xmpcb", 4, 2, 1, ("VDD", "vcp", "vcp")),
-    ("xmbt", 72, 1, 8, ("VDD", "vpb", "bt")),
-    ("xmp3", 180, 1, 18, ("VDD", "vpbf", "pl")),
-    ("xmp4", 200, 0.5, 20, ("pl", "vcp", "OUTP")),
-    ("xm1a", 500, 0.5, 25, ("VDD", "IN", "F")),
-    ("xm1b", 500, 0.5, 25, ("VDD", "IN", "F")),
-    ("xmb2", 160, 1, 16, ("bt", "F", "vcn")),
-    ("xmb1", 160, 1, 16, ("bt", "vfref", "bm")),
+    ("xmpb", 30, 1, 3, ("VDD", "vpb", "vpb")),
+    ("xmpg", 6, 1, 1, ("VDD", "vpb", "vgn")),
+    ("xmrp", 6.8, 4, 1, ("VDD", "vpb", "vrn")),
+    ("xmpcb", 10.5, 3, 1, ("VDD", "vcp", "vcp")),
+    ("xmrs", 0.4, 4, 1, ("VDD", "vrp", "VRS")),
+    ("xmrq", 4, 4, 10, ("VDD", "vrp", "vrp")),
+    ("xclp", 3.2, 4, 8, ("VDD", "vrp", "VRS")),
+    ("xa3", 16, 2, 2, ("VDD", "da", "da")),
+    ("xa4", 16, 2, 2, ("VDD", "da", "VRS")),
+    ("xmbt", 240, 1, 24, ("VDD", "vpb", "bt")),
+    ("xmp3", 90, 1, 9, ("VDD", "vpbf", "pl")),
+    ("xmp4", 300, 0.5, 30, ("pl", "vcp", "OUTP")),
+    ("xm1a", 180, 0.5, 9, ("VDD", "IN", "F")),
+    ("xm1b", 180, 0.5, 9, ("VDD", "IN", "F")),
+    ("xmb2", 48, 2, 4, ("bt", "F", "vcn")),
+    ("xmb1", 48, 2, 4, ("bt", "vfref", "bm")),
 ]
 NMOS = [
-    ("xmnr", 0.3, 34, 1, ("VSS", "IBC", "vgf")),
-    ("xmnb", 4, 2, 1, ("VSS", "IBC", "IBC")),
-    ("xmn2", 2, 2, 1, ("VSS", "IBC", "vpb")),
-    ("xmn3", 2, 2, 1, ("VSS", "IBC", "vcp")),
+    ("xmnb", 18, 2, 2, ("VSS", "IBC", "IBC")),
+    ("xmn2", 18, 4, 2, ("VSS", "IBC", "vpb")),
+    ("xmn3", 9, 2, 1, ("VSS", "IBC", "vcp")),
+    ("xat", 7.2, 2, 1, ("VSS", "IBC", "ta")),
+    ("xa1", 1, 4, 1, ("ta", "IN", "da")),
+    ("xa2", 1, 4, 1, ("ta", "VRS", "VRS")),
+    ("xmg2", 1.8, 2, 1, ("VSS", "gs", "gs")),
+    ("xmg1", 1, 2, 1, ("gs", "vgn", "vgn")),
     ("xmb3", 16, 4, 2, ("VSS", "bm", "bm")),
     ("xmb4", 16, 4, 2, ("VSS", "bm", "vcn")),
-    ("xmn1", 185, 2, 18, ("VSS", "vnb", "F")),
-    ("xmc1", 30, 0.5, 4, ("F", "vcn", "OUTP")),
+    ("xmn1", 360, 2, 30, ("VSS", "vnb", "F")),
+    ("xmc1", 200, 0.5, 20, ("F", "vcn", "OUTP")),
+    ("xmnr", 0.4, 16, 1, ("VSS", "vrn", "vgf")),
+    ("xmrd", 4, 16, 10, ("VSS", "vrn", "vrn")),
+    ("xmrm", 3.6, 16, 9, ("VSS", "vrn", "vrp")),
+    ("xclk", 3.2, 16, 8, ("VSS", "vrn", "vcl")),
 ]
-# bias filters
-PMOS_FILTER = [("xfp1", ("fp1", "VSS", "vpb")), ("xfp2", ("fp2", "VSS", "fp1")),
-               ("xfp3", ("vpbf", "VSS", "fp2"))]
-NMOS_FILTER = [("xfn1", ("fn1", "VDD", "IBC")), ("xfn2", ("fn2", "VDD", "fn1")),
-               ("xfn3", ("vnb", "VDD", "fn2")), ("xff1", ("ff1", "VDD", "vfraw")),
-               ("xff2", ("ff2", "VDD", "ff1")), ("xff3", ("vfref", "VDD", "ff2"))]
-RESET_ROW = "DD" + "P" * 8 + "R" + "P" * 8 + "RMR" + "P" * 8 + "R" + "P" * 8 + "DD"
+# clamp devices, each in its own well tied to its source
+CLAMPS = [
+    ("xcl", 8, 1, 1, ("VRS", "vcl", "VSS")),
+    ("xcld", 8, 1, 1, ("VREF1", "vcl", "vcl")),
+]
+# bias filters and start-up bypasses, 0.15 um wide: name, l, (source, gate, drain)
+PMOS_FILTER = [("xfp1", 50, ("fp1", "VSS", "vpb")), ("xfp2", 50, ("fp2", "VSS", "fp1")),
+               ("xfp3", 50, ("vpbf", "VSS", "fp2")), ("xsp", 10, ("vpb", "pl", "vpbf"))]
+NMOS_FILTER = [("xfn1", 40, ("fn1", "vgn", "IBC")), ("xfn2", 40, ("vnb", "vgn", "fn1")),
+               ("xst", 40, ("vnb", "F", "IBC")), ("xff1", 25, ("ff1", "vgn", "vfraw")),
+               ("xff2", 25, ("vfref", "vgn", "ff1"))]
+# fold reference: 17 units from VREF1 to VSS, vfraw after the eleventh
+DIVIDER = 17
+DIVIDER_TAPS = {0: "VREF1", 11: "vfraw", 17: "VSS"}
 GAP = 3.0
 
 
@@ -463,37 +537,40 @@ def size(value):
 
 def requests():
     wanted = {}
-    for kind, devices in (("pmos", PMOS), ("nmos", NMOS)):
+    for kind, devices in (("pmos", PMOS + CLAMPS), ("nmos", NMOS)):
         for name, w, l, fingers, _ in devices:
             wanted[name] = (kind, {"w": size(w), "l": size(l), "ng": str(fingers)})
-    wanted["pfilter"] = ("pmos", {"w": "0.15u", "l": "50u", "ng": "1"})
-    wanted["nfilter"] = ("nmos", {"w": "0.15u", "l": "50u", "ng": "1"})
-    wanted["reset"] = ("pmos", {"w": "0.3u", "l": "10u", "ng": "1"})
-    # xmr is drawn as four single fingers in the reset row, which LVS adds up
-    wanted["replica"] = ("pmos", {"w": "7.5u", "l": "10u", "ng": "1"})
+    for kind, filters in (("pmos", PMOS_FILTER), ("nmos", NMOS_FILTER)):
+        for name, l, _ in filters:
+            wanted[name] = (kind, {"w": "0.15u", "l": size(l), "ng": "1"})
+    # xmr is drawn as 100 single fingers in the reset row, which LVS adds up
+    wanted["reset"] = ("pmos", {"w": "0.3u", "l": size(RESET_LENGTH), "ng": "1"})
     # a well tie under 1 um wide breaks NBL.a
     wanted["ntap"] = ("ntap1", {"w": "1u", "l": "10u"})
     wanted["ptap"] = ("ptap1", {"w": "1u", "l": "10u"})
-    wanted["xrf"] = ("rppd", {"w": "0.5u", "l": "88.2u", "b": "0"})
+    wanted["xrf"] = ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"})
     wanted["unit"] = ("cmim", {"w": "10.3u", "l": "10.3u"})
     wanted["xcf"] = ("cmim", {"w": "12.9u", "l": "12.9u"})
-    # the 40 and 12 pF filters are split into units under the 5625 um2 of MIM.g
+    wanted["xcrs"] = ("cmim", {"w": "25.8u", "l": "25.8u"})
+    # the 50 and 12 pF filters are split into units under the 5625 um2 of MIM.g
     wanted["xcfp"] = ("cmim", {"w": "73u", "l": "73u"})
-    wanted["xcfn"] = ("cmim", {"w": "66.67u", "l": "66.67u"})
+    wanted["xcfn"] = ("cmim", {"w": "74.55u", "l": "74.55u"})
     wanted["xcff"] = ("cmim", {"w": "63.22u", "l": "63.22u"})
     return wanted
 
 
-def tier(drawing, channel, cells, devices, filters, filter_cell, x, base, down):
+def tier(drawing, channel, cells, devices, filters, x, base, down):
     """One row of transistors after a stack of bias filters. The filters are staggered so that
     their risers miss each other. Returns the right end, the height and the gaps between
     devices."""
     stagger, pitch = 3.2, 2.5
-    for index, (_, nets) in enumerate(filters):
+    cursor = x
+    for index, (name, _, nets) in enumerate(filters):
         row = index if down else len(filters) - 1 - index
-        Transistor(cells[filter_cell], nets).draw(drawing, channel, x + index * stagger,
-                                                  base + row * pitch)
-    cursor = x + Transistor(cells[filter_cell], filters[0][1]).width + stagger * len(filters) + GAP
+        device = Transistor(cells[name], nets)
+        device.draw(drawing, channel, x + index * stagger, base + row * pitch)
+        cursor = max(cursor, x + index * stagger + device.width)
+    cursor += GAP
     height, gaps = pitch * len(filters), []
     for name, _, _, _, nets in devices:
         device = Transistor(cells[name], nets)
@@ -504,54 +581,81 @@ def tier(drawing, channel, cells, devices, filters, filter_cell, x, base, down):
     return cursor, height, gaps
 
 
+def clamp_wells(drawing, channel, cells, x, base, tie_level):
+    """The clamp devices, each in an n-well of its own with a tie to its source. Returns the
+    right end."""
+    for name, _, _, _, nets in CLAMPS:
+        device = Transistor(cells[name], nets)
+        device.draw(drawing, channel, x + 1.0, base)
+        tie(drawing, channel, cells["ntap"], x, tie_level, TIE, nets[0], [x + TIE - 1.0])
+        drawing.rect("nwell", x - 0.5, tie_level - 0.5, x + TIE + 0.5,
+                     base + device.poly_y[1] + 1.5)
+        x += TIE + 4.0
+    return x
+
+
+def bank_height(cell, rows, gap=2.0):
+    return rows * (unit_geometry(cell) + gap) - gap
+
+
 def build():
     cells = kit_library(requests())
     drawing = Drawing("csa")
 
     # Metal4 channel, one track per net, PMOS above and NMOS below
-    channel = Channel(drawing, TRACKS, 0.0)
+    upper = Channel(drawing, UPPER_TRACKS, 0.0)
+    lower = Channel(drawing, LOWER_TRACKS, upper.bottom)
     left = 2.0
 
     # PMOS tier in one well, with the reset row at its end and well ties along both sides
     pmos_base = 5.0
     ntap_low = pmos_base - 3.2
-    right, height, free = tier(drawing, channel, cells, PMOS, PMOS_FILTER, "pfilter", left,
-                               pmos_base, down=True)
-    row_right = reset_row(drawing, channel, cells, right, pmos_base + 1.7, RESET_ROW)
-    ntap_high = pmos_base + max(height, 14.5) + 1.5
+    right, height, free = tier(drawing, upper, cells, PMOS, PMOS_FILTER, left, pmos_base,
+                               down=True)
+    row_right = reset_row(drawing, upper, cells, right, pmos_base + 1.7, reset_pattern())
+    ntap_high = pmos_base + max(height, RESET_LENGTH + 4.5) + 1.5
     tier_right = row_right + 1.0
     for level in (ntap_low, ntap_high):
-        tie(drawing, channel, cells["ntap"], left - 1.0, level, tier_right - left + 1.0, "VDD",
-            [*free, tier_right - 1.0])
-    drawing.rect("nwell", left - 1.5, ntap_low - 0.5, tier_right + 0.5, ntap_high + 1.5)
+        tie_right = tie(drawing, upper, cells["ntap"], left - 1.0, level, tier_right - left + 1.0,
+                        "VDD", [*free, tier_right - 1.0])
+    drawing.rect("nwell", left - 1.5, ntap_low - 0.5, tie_right + 0.5, ntap_high + 1.5)
+    clamp_wells(drawing, upper, cells, tie_right + 4.0, pmos_base, ntap_low)
 
     # NMOS tier, shifted so that its risers miss those of the PMOS filters
-    ptap_high = channel.bottom - 3.0
-    nmos_base = ptap_high - 16.0
-    right, height, free = tier(drawing, channel, cells, NMOS, NMOS_FILTER, "nfilter", left + 1.8,
+    # The tier is as tall as the upright fold-reference units at its end.
+    ptap_high = lower.bottom - 3.0
+    nmos_base = ptap_high - 23.0
+    right, height, free = tier(drawing, lower, cells, NMOS, NMOS_FILTER, left + 1.8,
                                nmos_base, down=False)
-    resistor(drawing, channel, cells["xrf"], right + 1.0, nmos_base + 12.0, ("vfraw", "VSS"))
+    nmos_right = divider(drawing, lower, cells["xrf"], right + 1.0, nmos_base + 0.8, DIVIDER,
+                         DIVIDER_TAPS)
     ptap_low = nmos_base - 3.0
+    ptap_right = max(tier_right, nmos_right + 2.0)
     for level in (ptap_low, ptap_high):
-        tie(drawing, channel, cells["ptap"], left - 1.0, level, tier_right - left + 1.0, "VSS",
-            [*free, tier_right - 1.0])
+        tie(drawing, lower, cells["ptap"], left - 1.0, level, ptap_right - left + 1.0, "VSS",
+            [*free, ptap_right - 1.0])
 
     # signal array and the small filters above, the large filters below
     caps_low = ntap_high + 12.0
-    array_right = signal_array(drawing, channel, cells["unit"], cells["xcf"], left, caps_low)
-    after = cap_bank(drawing, channel, cells["xcfp"], array_right + 4.0, caps_low + 8.0, 1, 1,
-                     "vpbf", "VDD", down=True)
-    cap_bank(drawing, channel, cells["unit"], after + 6.0, caps_low + 8.0, 1, 1, "vgf", "VSS",
-             down=True)
+    after = signal_array(drawing, upper, cells["unit"], cells["xcf"], left, caps_low)
+    for name, top_net, bottom_net in (("xcfp", "vpbf", "VDD"), ("unit", "vgf", "VSS"),
+                                      ("xcrs", "VRS", "VSS")):
+        after = cap_bank(drawing, upper, cells[name], after + 6.0, caps_low + 8.0, 1, 1,
+                         top_net, bottom_net, down=True)
     caps_high = ptap_low - 10.0
-    after = cap_bank(drawing, channel, cells["xcfn"], left, caps_high - 2 * 68.67 + 2.0, 2, 3,
-                     "vnb", "VSS", down=False)
-    cap_bank(drawing, channel, cells["xcff"], after + 6.0, caps_high - 2 * 65.22 + 2.0, 2, 1,
-             "vfref", "VSS", down=False)
+    after = left
+    for name, rows, columns, top_net in (("xcfn", 2, 3, "vnb"), ("xcff", 2, 1, "vfref")):
+        after = cap_bank(drawing, lower, cells[name], after,
+                         caps_high - bank_height(cells[name], rows), rows, columns, top_net,
+                         "VSS", down=False) + 6.0
 
-    channel.draw()
+    for net in sorted(set(upper.ends) & set(lower.ends)):
+        upper.join(lower, net)
+    upper.draw()
+    lower.draw()
 
     for port in PORTS:
+        channel = upper if port in upper.ends else lower
         track, _ = channel.y[port]
         low, _ = channel.ends[port]
         drawing.label(port, low, track)
