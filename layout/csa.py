@@ -290,8 +290,7 @@ def reset_row(drawing, channel, cells, x, y, pattern):
         drawing.rect("m1", low, y + 0.07, high, y + 0.23)
         drawing.rect("m1", low, y + length + 0.45, high, y + length + 0.61)
 
-    # copies and Mf: Via1 pads at both ends
-    # replica fingers: Metal1 down to a VRS bar and up to the vgf bar
+    # Via1 pads on copies and Mf, Metal1 from the replica fingers to the VRS and vgf bars
     for kind, a, b in columns:
         if kind in "PM":
             drawing.rect("m1", a, y - 0.4, b, y + 0.23)
@@ -449,7 +448,7 @@ def divider(drawing, channel, cell, x, y, count, taps):
         x0, y0, x1, y1 = heads[end]
         return x + index * pitch + x0, y + y0, x + index * pitch + x1, y + y1
 
-    # joint k sits between unit k - 1 and unit k, at the top for the first and odd joints
+    # joint k lies between units k - 1 and k, at the top where k is even
     for joint, net in taps.items():
         x0, y0, x1, y1 = head(min(joint, count - 1), 1 if joint % 2 == 0 else 0)
         centre = (x0 + x1) / 2
@@ -509,10 +508,13 @@ NMOS = [
     ("xmb4", 16, 4, 2, ("VSS", "bm", "vcn")),
     ("xmn1", 360, 2, 30, ("VSS", "vnb", "F")),
     ("xmc1", 200, 0.5, 20, ("F", "vcn", "OUTP")),
+]
+# long and narrow NMOS on vrn, stacked under the bias filters
+NMOS_LONG = [
     ("xmnr", 0.4, 16, 1, ("VSS", "vrn", "vgf")),
-    ("xmrd", 4, 16, 10, ("VSS", "vrn", "vrn")),
-    ("xmrm", 3.6, 16, 9, ("VSS", "vrn", "vrp")),
     ("xclk", 3.2, 16, 8, ("VSS", "vrn", "vcl")),
+    ("xmrm", 3.6, 16, 9, ("VSS", "vrn", "vrp")),
+    ("xmrd", 4, 16, 10, ("VSS", "vrn", "vrn")),
 ]
 # clamp devices, each in its own well tied to its source
 CLAMPS = [
@@ -537,7 +539,7 @@ def size(value):
 
 def requests():
     wanted = {}
-    for kind, devices in (("pmos", PMOS + CLAMPS), ("nmos", NMOS)):
+    for kind, devices in (("pmos", PMOS + CLAMPS), ("nmos", NMOS + NMOS_LONG)):
         for name, w, l, fingers, _ in devices:
             wanted[name] = (kind, {"w": size(w), "l": size(l), "ng": str(fingers)})
     for kind, filters in (("pmos", PMOS_FILTER), ("nmos", NMOS_FILTER)):
@@ -559,19 +561,19 @@ def requests():
     return wanted
 
 
-def tier(drawing, channel, cells, devices, filters, x, base, down):
-    """One row of transistors after a stack of bias filters. The filters are staggered so that
-    their risers miss each other. Returns the right end, the height and the gaps between
-    devices."""
+def tier(drawing, channel, cells, devices, stack, x, base, down):
+    """One row of transistors after a stack of long, narrow ones (name, nets). The stack is
+    staggered so that its risers miss each other. Returns the right end, the height and the gaps
+    between devices."""
     stagger, pitch = 3.2, 2.5
     cursor = x
-    for index, (name, _, nets) in enumerate(filters):
-        row = index if down else len(filters) - 1 - index
+    for index, (name, nets) in enumerate(stack):
+        row = index if down else len(stack) - 1 - index
         device = Transistor(cells[name], nets)
         device.draw(drawing, channel, x + index * stagger, base + row * pitch)
         cursor = max(cursor, x + index * stagger + device.width)
     cursor += GAP
-    height, gaps = pitch * len(filters), []
+    height, gaps = pitch * len(stack), []
     for name, _, _, _, nets in devices:
         device = Transistor(cells[name], nets)
         gaps.append(cursor - GAP / 2)
@@ -610,8 +612,8 @@ def build():
     # PMOS tier in one well, with the reset row at its end and well ties along both sides
     pmos_base = 5.0
     ntap_low = pmos_base - 3.2
-    right, height, free = tier(drawing, upper, cells, PMOS, PMOS_FILTER, left, pmos_base,
-                               down=True)
+    stack = [(name, nets) for name, _, nets in PMOS_FILTER]
+    right, height, free = tier(drawing, upper, cells, PMOS, stack, left, pmos_base, down=True)
     row_right = reset_row(drawing, upper, cells, right, pmos_base + 1.7, reset_pattern())
     ntap_high = pmos_base + max(height, RESET_LENGTH + 4.5) + 1.5
     tier_right = row_right + 1.0
@@ -621,12 +623,12 @@ def build():
     drawing.rect("nwell", left - 1.5, ntap_low - 0.5, tie_right + 0.5, ntap_high + 1.5)
     clamp_wells(drawing, upper, cells, tie_right + 4.0, pmos_base, ntap_low)
 
-    # NMOS tier, shifted so that its risers miss those of the PMOS filters
-    # The tier is as tall as the upright fold-reference units at its end.
+    # NMOS tier, as tall as the upright fold-reference units at its end
     ptap_high = lower.bottom - 3.0
     nmos_base = ptap_high - 23.0
-    right, height, free = tier(drawing, lower, cells, NMOS, NMOS_FILTER, left + 1.8,
-                               nmos_base, down=False)
+    stack = [(name, nets) for name, _, nets in NMOS_FILTER]
+    stack += [(name, nets) for name, _, _, _, nets in NMOS_LONG]
+    right, height, free = tier(drawing, lower, cells, NMOS, stack, left, nmos_base, down=False)
     nmos_right = divider(drawing, lower, cells["xrf"], right + 1.0, nmos_base + 0.8, DIVIDER,
                          DIVIDER_TAPS)
     ptap_low = nmos_base - 3.0
