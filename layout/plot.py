@@ -20,10 +20,9 @@ def main(source=ROOT / "build/gds/csa.gds", target=ROOT / "doc/csa_layout.png", 
     if PROPERTIES.exists():
         view.load_layer_props(str(PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(5.0, 5.0)
     height = round(width * box.height() / box.width())
-    view.save_image(str(target), width, height)
+    view.save_image_with_options(str(target), width, height, 0, 0, 0, box, False)
     print(f"wrote {Path(target).relative_to(ROOT)}")
 
 
