@@ -468,11 +468,11 @@ def divider(drawing, channel, cell, x, y, count, taps):
 # Metal4 tracks of the PMOS half above and of the NMOS half below
 # A net in both halves has a track in each, joined by one drop, so that the risers of one tier
 # never cross those of the other.
-UPPER_TRACKS = [["VDD"], ["pl"], ["vpbf"], ["fp1"], ["fp2"], ["bt"], ["FB"], ["X"], ["IN"], ["F"],
-                ["OUTP"], ["vcp"], ["vpb"], ["bm"], ["vcn"], ["vfref"], ["vgf"], ["VRS"], ["vcl"],
-                ["da"], ["vrp"], ["vgn"], ["VREF1"], ["vrn"], ["VSS"]]
-LOWER_TRACKS = [["IN"], ["F"], ["OUTP"], ["vcp"], ["vpb"], ["bm"], ["vcn"], ["vfref"], ["vgf"],
-                ["VRS"], ["vcl"], ["da"], ["vrp"], ["vgn"], ["VREF1"], ["vrn"], ["vfraw"], ["vnb"],
+UPPER_TRACKS = [["VDD"], ["pl"], ["vpbf"], ["fp1"], ["fp2"], ["bt"], ["X"], ["vcp"], ["FB"],
+                ["vpb"], ["IN"], ["vgn"], ["F"], ["OUTP"], ["bm"], ["vcn"], ["vfref"], ["vgf"],
+                ["VRS"], ["vcl"], ["da"], ["vrp"], ["VREF1"], ["vrn"], ["VSS"]]
+LOWER_TRACKS = [["vpb"], ["IN"], ["vgn"], ["F"], ["vcp"], ["OUTP"], ["bm"], ["vcn"], ["vfref"],
+                ["vgf"], ["VRS"], ["vcl"], ["da"], ["vrp"], ["VREF1"], ["vrn"], ["vfraw"], ["vnb"],
                 ["IBC"], ["fn1"], ["ff1"], ["ta"], ["gs"], ["VSS"]]
 PORTS = ["IN", "FB", "OUTP", "X", "VREF1", "IBC", "VDD", "VSS"]
 
