@@ -4,8 +4,9 @@ Design review
 The plan of the channel was reviewed before design work by reading and hand calculation, and
 a second review of the plan added three cases (R1 to R3). Each finding is kept here with its
 fix and with the bench or run that covers it. Rows of the project's own sign-off configuration
-(``reset_drop``, ``baseline``, ``stage1_headroom``, ``cal_width``) carry the findings that have no row of the
-specification. Where no test exists yet the entry says so, and the item is listed in
+(``reset_drop``, ``baseline``, ``stage1_headroom``, ``cal_width``, ``stage_saturation``,
+``undershoot_small``, ``undershoot_small_mismatch``, ``shaper1_loop_gain``,
+``shaper2_loop_gain``) carry the findings that have no row of the specification. Where no test exists yet the entry says so, and the item is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -71,8 +72,8 @@ specification. Where no test exists yet the entry says so, and the item is liste
      - Isat twice the sum of leakage and gate current, at least 300 pA; gate-current noise
        in the budget.
      - ``dc`` bench at every corner, row ``reset_drop`` (IN − OUTP at most 30 mV), and the
-       ``noise`` bench. At ff_hot the drop is 38 mV, so the row stands in
-       ``signoff/pending``.
+       ``noise`` bench. The first cut's 38 mV at ff_hot was closed by referring the reset
+       to IN (C4).
    * - DR9
      - minor
      - A current-limited return path in the injector adds noise and a slow tail after a
@@ -123,9 +124,9 @@ specification. Where no test exists yet the entry says so, and the item is liste
      - Settling is the time at which OUT, OUTP and VREF1 are all within 10 mV of their
        operating-point values, at 1 and 10 pF, and a charge afterwards must give a gain of
        8 to 12 mV/fC.
-     - ``startup`` bench at every corner: 561 µs at tt. At ss_cold and ff_hot with 10 pF it
-       reads 1114 and 1159 µs, because OUTP stays at its floor long after OUT has settled,
-       which is this case, so the row stands in ``signoff/pending``.
+     - ``startup`` bench at every corner. The first cut read 1114 and 1159 µs at ss_cold
+       and ff_hot with 10 pF, because OUTP stayed at its floor long after OUT had settled.
+       Referring the reset to IN closed it (C4, RV3).
    * - R3
      - serious
      - Stage 1 starts from VREF1, which sits lowest in Vsg at ff_hot, so a full-scale pulse
@@ -135,3 +136,140 @@ specification. Where no test exists yet the entry says so, and the item is liste
        at 50 fC with the trimmed codes, at least 150 mV): 180 mV at ff_hot. At ff_hot the
        untrimmed gain code 15, which the trim does not choose there, leaves 135 mV without
        clipping.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was reviewed by reading its netlists and running operating points
+and short transients on copies. Its findings (C1 to C7) changed four budgets of the plan:
+the preamplifier's open-loop gain, the speed of the shaper amplifiers, the centring of the
+time-constant trim and the reset's reference. The change of the reset's reference was itself
+reviewed by a fresh reviewer who had only the specification and the changed plan (RV1 to
+RV4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - serious
+     - The preamplifier's gain-boost pair sits out of saturation and its load has 2 mV of
+       Vds − Vdsat at tt, for an open-loop gain of 1,800 to 4,100. The charge lost to the
+       input moves the trimmed gain 4 % low at ff, 85 °C, 1.08 V with 5 pF and 2.7 % from
+       1 to 10 pF.
+     - The folded cascode was resized around a smaller input device (two halves of 180 µm at 100 µA each): sink 360/2 µm, cascode 200/0.5 µm, load 90/1 µm at 24 µA, boost pair 48/2 µm on a 60 µA tail, and the fold node set at 6/17 of VREF1.
+     - Open-loop AC deck of the csa at 100 Hz on the schematic, run once outside CI: 10,210 to 19,736 over tt, ss_cold, ff_hot and the crossings with the reset and the copies held at their operating point, but 4,300 to 5,800 with them attached, because 33 reset widths in their linear region load OUTP. The smallest Vds − Vdsat of the folded cascode through 50 fC is 38 mV (xmp3 at ss_cold) and 40 mV (xmp4 at ff_hot). Both stay open and are listed in ``signoff/pending``.
+   * - C2
+     - serious
+     - The output stage's loop crosses unity near 4.6 MHz, a loop gain near 14 at the
+       shaping frequency of 325 kHz, so the amplifiers add some 10 % to the peaking time
+       and gain, which the trim at 27 °C cannot follow over temperature.
+     - Stage 1 has a 1 pF Miller capacitance with a 2 kΩ zero resistor, and the output stage no COUT, a 1.2 pF Miller capacitance with a 2.2 kΩ nulling resistor and about 210 µA in its output device.
+     - Rows ``shaper1_loop_gain`` and ``shaper2_loop_gain`` (loop gain at 325 kHz at least
+       50, worst of gain codes 0, 8 and 15) at every corner. On the schematic before the noise rework: 64.7 and 51.9 at ff_hot, phase margins 48 to 53°. The faster output stage raised its ENC share, see the design failures note.
+   * - C3
+     - serious
+     - TAU code 3 peaks at 1.11 µs at tt, and the trim takes the end of the code range at
+       ss, so the range does not cover the RC crossings.
+     - Time constants rescaled so that code 3 is nominal, with 8.5 % steps (0.745 to 1.34 of nominal).
+     - Pulse bench, schematic: code 3 peaks at 1.009 µs at tt. A deck at 20 fC, gain code 8, run once outside CI: at ss, 85 °C, 1.08 V with wcs passives codes 1 and 0 give 1.033 and 0.935 µs, at ff, −20 °C, 1.32 V with bcs passives codes 6 and 7 give 0.986 and 1.045 µs, so one code is left at each end.
+   * - C4
+     - serious
+     - The reset's Isat is set by a replica whose source is VREF1, while the reset's source
+       is IN. At ff_hot they are 22 mV apart, Isat is 1.45 times the DC current at IN, and
+       the ENC, the start-up and the reset drop miss their limits.
+     - A follower of IN carries the replica's source (see RV1 to RV4).
+     - Rows ``reset_drop``, ``startup`` and ``enc`` at every corner. Schematic, dc and startup benches and an operating-point deck: Isat is 2.8, 3.6 and 4.5 times the DC current at IN at tt, ss_cold and ff_hot and 1.8 times at ff, 85 °C, 1.08 V, where the drop is 25.8 mV.
+   * - C5
+     - serious
+     - At ff_hot and 50 fC the first stage's drive device runs 20 mV out of saturation, and
+       at ff, 85 °C, 1.08 V both stages' input devices leave saturation at rest, while
+       ``stage1_headroom`` passes.
+     - The gain moved further to the output stage (R1/Rd 2.76, R3/R2 4.5), wider stage 1 loads and a degenerated output-stage mirror.
+     - Row ``stage_saturation``: the smallest Vds − Vdsat of every signal-path device of
+       both stages, over rest and a 50 fC pulse with the trimmed codes, at least 50 mV
+       (pulse bench, figure ``vds_margin_mv``, the device in ``saturation.txt``). Schematic, before the noise rework: at least 52.7 mV at tt, ss_cold, ff_hot and ff, 85 °C, 1.08 V.
+   * - C6
+     - serious
+     - With all 32 copies removed the 50 fC undershoot still passes, because the reset
+       saturates at 50 fC. At 2 fC, where it stays linear, tt reads 12.2 % without the
+       copies and 0.07 % with them, so no row covered the pole-zero network.
+     - Rows ``undershoot_small`` and ``undershoot_small_mismatch`` (2 fC with the trimmed
+       codes, at most 2 %, every corner and 16 samples).
+     - Pulse bench, schematic: 0.012 % at tt, 0.62 % at ss_cold, 3e-5 % at ff_hot; the worst of 16 mismatch samples 0.92 % at tt (1.94 % in a run at ss_cold). The planted fault ``pz_copies_on_fb`` moves the copies' strap from X to FB
+       in the netlist and the drawing, and the row catches it.
+   * - C7
+     - minor
+     - Gate leakage lifts the filtered sink bias at ff_hot, the 2 µm bias mirrors copy
+       10 % high, the fold node is set by a resistor that does not follow the sink's
+       Vdsat, xmnr leaves saturation at ss_cold, the VREF2 divider loads VREF1, stage 1
+       carries wrong drain perimeters, and several decks drive CAL with no source
+       resistance.
+     - The triode bias filters take their gates from a low bias in place of VDD (sink-gate shift at ff_hot −0.3 mV against +58 mV). PMOS mirrors of 10 µm and self-cascoded NMOS mirrors copy within 1.4 %. The fold node is a share of VREF1. xmnr runs from a long weak-inversion chain and keeps saturation at ss_cold. One 40 µA VREF1 replica feeds the divider, which moves VREF1 by 1 to 4 mV, because a separate replica leg for the divider doubled the bias noise (design failures note). Every MOS of the shaper and bias carries the junction areas and perimeters of its finger count. CAL passes through 1 kΩ in every deck.
+     - dc bench at every corner (``in_vref1_mv`` −3.1, −4.5 and +1.5 mV at tt, ss_cold and ff_hot), an operating point of the bias block (IBC 10.08 µA at tt), and the crossing runs.
+   * - RV1
+     - serious
+     - ENC at ff_hot with the reset referred to IN: an Isat of twice the DC current makes
+       the reset read about 194 e and the parallel noise alone about 250 e, so the total
+       passes 300 e.
+     - Isat at 1.8 times the largest DC current at IN (0.52 nA against 0.29 nA at ff,
+       85 °C, 1.08 V), the most that the ENC allows, held against the 30 mV drop limit.
+       The input device was cut to 180 µm² of gate, which lowers the gate current that
+       sets the Isat floor.
+     - ``enc`` and ``reset_drop`` rows at every corner; dc bench at ff, 85 °C, 1.08 V in
+       the crossing runs (25.8 mV on the schematic).
+   * - RV2
+     - serious
+     - At 2 fC the reset stays linear, so the code's residue of the pole-zero ratio gives
+       an ordinary tail, up to 1.8 % at code 15 and past 2 % with the copies 6 % weaker
+       than Mf.
+     - VREF1 held within a few mV of IN. The copies were not made to follow the trim
+       code, because the rows hold at the trimmed codes.
+     - Rows ``undershoot_small`` and ``undershoot_small_mismatch``.
+   * - RV3
+     - serious
+     - With the replica's source following IN, a high IN after the supply ramp gets no
+       extra reset current, and its return takes 2.2 to 2.8 ms at 10 pF.
+     - A soft clamp sinks the follower's surplus once VRS passes VREF1 by about 40 mV
+       (VRS reaches VREF1 + 61 to 64 mV with IN 150 mV high), and two bypasses charge the
+       slow bias-filter nodes at power-up.
+     - Row ``startup`` at every corner (274, 446 and 247 µs at tt, ss_cold and ff_hot on
+       the schematic) and 632 µs at ff, 85 °C, 1.08 V in the crossing runs.
+   * - RV4
+     - minor
+     - The follower sources the replica current, so VRS sits 4 to 6.5 mV below IN, which
+       raises Isat.
+     - A matched PMOS source feeds the replica current into VRS, so the follower carries
+       only the error (VRS − IN −1.5 to +3.0 mV).
+     - Operating-point deck of the csa at every corner, run once outside CI.
+   * - RW1
+     - serious
+     - ENC at ff_hot with the faster output stage: 317 e at gain code 3, TAU code 6, of
+       which about 110 e lies between 2 and 100 MHz, all from the output stage, whose noise
+       reaches OUT unfiltered up to its loop crossover of 40 to 60 MHz.
+     - The output stage's compensation is a 0.6 pF direct Miller capacitance with a tee of two 6.9 pF capacitors and 10 kΩ to VDD, which adds 3.5 pF above about 1 MHz, so the crossover falls to about 18 MHz and no nulling resistor is needed. R2 and R3 were halved. The band-limiting resistor in series with OUT was not built.
+     - Row ``enc`` at every corner. Noise bench on the schematic: 299.7 e at ff_hot (was 318.8 e), 258.0 e at tt, 233.4 e at ss_cold.
+   * - RW2
+     - serious
+     - Reset drop at ff, 85 °C, 1.08 V: 27.4 mV matched with Isat 1.70 times the DC
+       current, and past 30 mV at about one sigma of the reset's and the follower's
+       combined offset (3.3 mV).
+     - None yet. Isat stays at 1.8 times the DC current, because 2.0 times gave 300.8 e at ff_hot before the noise rework, and the follower's pair stays 1/4 µm. Listed in ``signoff/pending``.
+     - dc bench at ff, 85 °C, 1.08 V in the crossing runs. 26.6 mV matched on the schematic; no mismatch run of the dc bench was made.
+   * - RW3
+     - minor
+     - The output stage's loop gain at 325 kHz with the TAU code that the trim picks at
+       27 °C falls to 38.4 at ss, 85 °C, 1.08 V and 44.2 at tt, 85 °C, 1.08 V.
+     - None. Listed in ``signoff/pending``.
+     - sh2_loop bench in the crossing runs. Before the noise rework: 46.5 at ff, 85 °C, 1.08 V and 42.7 at ss, 85 °C, 1.08 V with wcs passives (schematic).
+   * - RW4
+     - minor
+     - At ss, 85 °C, 1.08 V with bcs capacitors, 50 fC leaves the preamplifier cascode xmc1
+       39 mV of Vds − Vdsat, a second case of the folded cascode's shortfall (C1).
+     - None.
+     - Listed in ``signoff/pending`` with C1.

@@ -34,17 +34,18 @@ VDD into the three 50 µm triode devices that filter the folding sink's gate lif
 input device 830 µA in place of 527 µA, which the plain replica does not follow. Filter
 devices of 10 µm, tried on a copy, remove the shift (2 mV) but raise the filters' own noise,
 and the input device's gate current then falls so far that the reset's Isat is too high for
-it (ENC 371 e at ff_hot). The fix, a filter whose leakage does not reach the sink's gate
-together with an Isat set again, is not built yet and is listed in ``signoff/pending``.
+it (ENC 371 e at ff_hot). The fix is in place: the triode filters take their gates from a low bias in place of VDD, so
+the sink-gate shift at ff_hot is −0.3 mV, and the input device runs at the replica's current
+density, so IN sits within 5 mV of VREF1 at every corner (dc bench, schematic).
 
 Bias mirror accuracy
 --------------------
 
 With 2 µm devices the bias mirrors copy the bench current about 10 % high because of
 channel-length modulation (IBC 10.97 µA, IB1 and IB2 5.5 µA, the VREF1 replica 32 µA in place
-of 25 µA), in a run on a copy of the bias block. Mirrors of 10 µm give 9.93 and 4.97 µA, but
-every block then has to be resized to its nominal current, so the change is not made yet and
-is listed in ``signoff/pending``.
+of 25 µA), in a run on a copy of the bias block. Mirrors of 10 µm give 9.93 and 4.97 µA. The bias block now
+has 10 µm PMOS unit mirrors and self-cascoded NMOS mirrors, which copy within 1.4 % (IBC
+10.08 µA at tt), and every block was resized to its nominal current.
 
 Trim switches at ss_cold
 ------------------------
@@ -89,8 +90,9 @@ At ss_cold and ff_hot with 10 pF the startup bench reads 1114 and 1159 µs, over
 row. OUT settles within 300 µs, but OUTP sits at its 0.26 V floor until the reset has
 discharged IN, and the reset returns only Isat less the DC current at IN, about 0.2 nA at
 ff_hot, where the input device draws 0.52 nA of gate current. The same margin gives 38 mV
-across the reset at ff_hot (dc bench). The fix, a reset current that follows the gate
-current over temperature, is not built yet, and both rows stand in ``signoff/pending``.
+across the reset at ff_hot (dc bench). The reset's replica now takes its source from a follower of IN,
+with a clamp and start-up bypasses (design review, C4 and RV3), and start-up takes at most
+692 µs over the corners and crossings (schematic).
 
 ENC at ff_hot
 -------------
@@ -120,7 +122,9 @@ gain code 3 at ff_hot). The input device's gate current is the cause: at ff_hot 
    307 e at ff_hot, because the longer diode also lowered the sink current and the reset's
    reference current. Not kept.
 
-The row stays in ``signoff/pending`` with its best figure, 302 e at ff_hot.
+The row was closed later by referring the reset to IN with a smaller input device and by
+limiting the output stage's noise bandwidth (sections below), with 299.7 e at ff_hot on the
+schematic.
 
 Shaper speed and its noise
 --------------------------
