@@ -217,12 +217,7 @@ def linearity(charges_fc, amplitudes_v):
     return Linearity(float(gain), float(offset), float(np.max(np.abs(residual)) / full_scale * 100.0))
 
 
-def phase_margin(freq_hz, loop_gain, inverted=False):
-    """Phase margin (degrees) and unity-gain frequency (Hz) of a loop gain T(f).
-
-    T = A*beta is large and positive-real at low frequency. Set inverted when the
-    probe returns -T.
-    """
+def _loop(freq_hz, loop_gain):
     freq = _array(freq_hz, "frequency", minimum=2)
     if np.any(freq <= 0):
         raise MeasurementError("frequencies must be positive")
@@ -237,6 +232,16 @@ def phase_margin(freq_hz, loop_gain, inverted=False):
         raise MeasurementError(f"loop gain has shape {gain.shape}, frequency {freq.shape}")
     if not np.all(np.isfinite(gain)) or np.any(gain == 0):
         raise MeasurementError("loop gain holds non-finite or zero values")
+    return freq, gain
+
+
+def phase_margin(freq_hz, loop_gain, inverted=False):
+    """Phase margin (degrees) and unity-gain frequency (Hz) of a loop gain T(f).
+
+    T = A*beta is large and positive-real at low frequency. Set inverted when the
+    probe returns -T.
+    """
+    freq, gain = _loop(freq_hz, loop_gain)
     if inverted:
         gain = -gain
 
@@ -363,18 +368,8 @@ def ramp_capacitance(capture, current_a, window_s=None, tolerance=0.02):
 
 def loop_gain_at(freq_hz, loop_gain, at_hz):
     """|T| at one frequency, interpolated in log |T| against log f."""
-    freq = _array(freq_hz, "frequency", minimum=2)
-    if np.any(freq <= 0):
-        raise MeasurementError("frequencies must be positive")
-    _increasing(freq, "frequency")
-    try:
-        gain = np.abs(np.asarray(loop_gain, dtype=complex))
-    except (TypeError, ValueError):
-        raise MeasurementError("loop gain is not numeric") from None
-    if gain.shape != freq.shape:
-        raise MeasurementError(f"loop gain has shape {gain.shape}, frequency {freq.shape}")
-    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
-        raise MeasurementError("loop gain holds non-finite or zero values")
+    freq, gain = _loop(freq_hz, loop_gain)
+    gain = np.abs(gain)
     at = _number(at_hz, "frequency of interest")
     if not freq[0] <= at <= freq[-1]:
         raise MeasurementError(f"{at:.3g} Hz lies outside the sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz")

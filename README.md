@@ -2,7 +2,8 @@
 
 nepshaper is the analog channel of a multichannel radiation-detector readout ASIC on IHP
 SG13G2, built from sg13_lv MOS at 1.2 V. A PMOS-input folded-cascode charge-sensitive
-preamplifier integrates the detector charge on a 250 fF cap_cmim, with a continuous MOS reset.
+preamplifier integrates the detector charge on a 250 fF cap_cmim, with a continuous MOS reset
+whose saturation current is set by a replica referred to IN through a small follower.
 Thirty-two copies of the reset device across a scaled capacitor cancel the preamplifier's slow
 decay, and a CR-RC² shaper with a 4-bit gain trim and a 3-bit time-constant trim gives a
 semi-Gaussian pulse of 10 mV/fC and 1 µs peaking time. The channel takes positive charge at IN
@@ -57,6 +58,18 @@ for the bias block, and the input device's flicker noise alone is 102 e.
 The plot is written by `make plots` from the channel bench at tt (schematic): 20 fC at IN,
 gain code 8 and TAU code 3, before trim.
 
+## Layout
+
+The preamplifier is drawn by `layout/csa.py` from the kit's PCells, placed and wired with
+gdstk, in 460.4 × 380.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
+interdigitated in one row with two dummies at each end, Cf sits at the centre of the 42 fixed
+Csig units with a ring of dummies, and the input device is drawn as two mirrored halves.
+`signoff/csa.toml` checks it with the kit's DRC deck, LVS and the phase-margin row on the
+extracted netlist, and the channel's benches simulate that extracted preamplifier with the
+other blocks as schematics.
+
+![Preamplifier layout](doc/csa_layout.png)
+
 ## Ports
 
 | Port | Kind | Description |
@@ -89,14 +102,17 @@ The project needs these tools, which CI does not install:
   signed off. A run that ends in `SIGNOFF OPEN` has every failure on the list in
   `signoff/pending`, which CI prints.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with numpy, matplotlib and pytest (`.ci/run` installs them by version), and
-  GNU make.
+- Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module (`.ci/run`
+  installs them by version), and GNU make.
 
 ## Commands
 
 ```
 make          # channel bench at tt: prints the gain and writes build/channel_pulse.png
-make test     # pytest, signoff run on each configuration in signoff/, and the pending list
+make gds      # draws the preamplifier into build/gds/csa.gds
+make test     # pytest, the drawing, signoff run on each configuration in signoff/, and the pending list
+make crossings   # shortest bench of each row at the crossings of the ranges, outside CI
+make layout-png  # rewrites doc/csa_layout.png
 ```
 
 `.ci/run` installs the Python packages and runs `make test`.
@@ -106,9 +122,10 @@ make test     # pytest, signoff run on each configuration in signoff/, and the p
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: csa, trimcap, stage1, stage2, bias, injector, and the parents chan and nepshaper |
-| benches/ | the shared bench fixture and the power deck |
+| benches/ | the shared bench fixture, the power deck, the preamplifier's loop deck and the crossing configuration |
+| layout/ | the drawing script of the preamplifier and its picture |
 | nepshaper/ | command benches, ngspice runs, measurements and the trim procedure |
 | sizing/ | gm/ID tables of the kit's sg13_lv devices and their generator |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
-| tests/ | pytest cases, with the generated captures in tests/cases/ |
-| doc/ | design review, design failures and plots |
+| signoff/ | the sign-off configurations (the channel's, of kind models, and the drawn preamplifier's, of kind analog), the copied limits and the pending list |
+| tests/ | pytest cases, with the generated captures in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, design failures, crossings, noise floor and plots |
