@@ -235,9 +235,53 @@ output-stage noise rework. Mismatch rows were left out (``--samples 0``).
      - 0.0045
      - 6.64e-06
 
-Four cases miss. The ENC reads 308.9 e at ff_hot_low and 309.4 e at ff_wcs, for the
-output-stage noise that the design review records as RW1. The output stage's phase margin is
-44.47° at ff_cold_bcs, and its loop gain at 325 kHz is 46.5 at ff_hot_low and 42.7 at
-ss_hot_wcs (RW3). The test pulse after a short CAL differs by 0.673 % from the one after a
-long CAL at ff_hot_low, against 0.5 %. These cases stand in ``signoff/pending`` under
-``crossings``.
+Four cases missed in that run. The ENC read 308.9 e at ff_hot_low and 309.4 e at ff_wcs,
+for the output-stage noise that the design review records as RW1. The output stage's phase
+margin was 44.47° at ff_cold_bcs, and its loop gain at 325 kHz 46.5 at ff_hot_low and 42.7 at
+ss_hot_wcs (RW3). The test pulse after a short CAL differed by 0.673 % from the one after a
+long CAL at ff_hot_low, against 0.5 %.
+
+Rerun after the noise rework
+----------------------------
+
+The benches of those cases were run again at four crossings on commit 21b3d0a, with the drawn
+preamplifier extracted and the other blocks as schematics (``signoff sim benches/crossings.toml
+noise sh2_loop cal_width --corner ff_hot_low,ff_wcs,ss_hot_wcs,ff_cold_bcs --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ff_wcs
+     - ss_hot_wcs
+     - ff_cold_bcs
+   * - ``enc``
+     - ≤ 300 e
+     - 286.9
+     - 288.6
+     - 281.4
+     - 244.5
+   * - ``shaper2_phase_margin``
+     - ≥ 45°
+     - 55.65
+     - 56.13
+     - 59.03
+     - 51.98
+   * - ``shaper2_loop_gain``
+     - ≥ 50
+     - 52.03
+     - 49.03
+     - 40.2
+     - 77.57
+   * - ``cal_width``
+     - ≤ 0.5 %
+     - 0.0147
+     - 0.00977
+     - 0.0174
+     - 0.0078
+
+The output stage's loop gain at 325 kHz still misses at ss_hot_wcs and ff_wcs and stands in
+``signoff/pending`` under ``crossings``. The other benches were not run again at the
+crossings since the noise rework and the new drawing.

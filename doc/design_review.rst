@@ -108,7 +108,7 @@ fix and with the bench or run that covers it. Rows of the project's own sign-off
      - minor
      - The CI budget counted too few runs.
      - About 470 runs in the budget.
-     - ``.ci/run`` prints its own time: 618 s on a clean clone of this release, on 8 cores.
+     - ``.ci/run`` prints its own time: 1838 s on a clean clone of commit 0472822, on 8 cores, with the drawn preamplifier's checks and the planted faults.
    * - R1
      - serious
      - Stray capacitance on the CMON pin enters an absolute measurement of the monitor, so
@@ -253,7 +253,7 @@ RV4).
        which about 110 e lies between 2 and 100 MHz, all from the output stage, whose noise
        reaches OUT unfiltered up to its loop crossover of 40 to 60 MHz.
      - The output stage's compensation is a 0.6 pF direct Miller capacitance with a tee of two 6.9 pF capacitors and 10 kΩ to VDD, which adds 3.5 pF above about 1 MHz, so the crossover falls to about 18 MHz and no nulling resistor is needed. R2 and R3 were halved. The band-limiting resistor in series with OUT was not built.
-     - Row ``enc`` at every corner. Noise bench on the schematic: 299.7 e at ff_hot (was 318.8 e), 258.0 e at tt, 233.4 e at ss_cold.
+     - Row ``enc`` at every corner. Noise bench: 299.7 e at ff_hot on the schematic (was 318.8 e); 294.3 e with the drawn preamplifier extracted in the CI run of commit 0472822, and 281 to 289 e at the hot crossings (doc/crossings.rst).
    * - RW2
      - serious
      - Reset drop at ff, 85 °C, 1.08 V: 27.4 mV matched with Isat 1.70 times the DC
@@ -266,7 +266,7 @@ RV4).
      - The output stage's loop gain at 325 kHz with the TAU code that the trim picks at
        27 °C falls to 38.4 at ss, 85 °C, 1.08 V and 44.2 at tt, 85 °C, 1.08 V.
      - None. Listed in ``signoff/pending``.
-     - sh2_loop bench in the crossing runs. Before the noise rework: 46.5 at ff, 85 °C, 1.08 V and 42.7 at ss, 85 °C, 1.08 V with wcs passives (schematic).
+     - sh2_loop bench in the crossing runs. After the noise rework, with the drawn preamplifier extracted: 40.2 at ss, 85 °C, 1.08 V with wcs passives and 49.0 at ff, 85 °C, 1.32 V with wcs passives, so the case stays open.
    * - RW4
      - minor
      - At ss, 85 °C, 1.08 V with bcs capacitors, 50 fC leaves the preamplifier cascode xmc1

@@ -23,40 +23,49 @@ and OUT moves down from its baseline of 0.7 VDD.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the sign-off
-run `signoff run signoff/nepshaper.toml` that `.ci/run` made on a clean clone of this release.
-Its tables are left in build/signoff/nepshaper/spec/table.md and values.csv. The run ends in
-`SIGNOFF OPEN`: rows marked open stand in `signoff/pending` with their reasons, together with
-the parts that are not built yet (the Verilog-A model, the configuration logic and its flow,
-the drawn preamplifier and the planted faults).
+Every figure below comes from the sign-off run `signoff run signoff/nepshaper.toml` that
+`.ci/run` made on a clean clone of commit 0472822, with the drawn preamplifier extracted and
+the shaper, trim array, bias block and injector as schematics. Its tables are left in
+build/signoff/nepshaper/spec/table.md and values.csv. The run ends in `SIGNOFF OPEN`,
+because the Verilog-A model, the configuration logic and its flow are not built yet; they
+stand in `signoff/pending` with the figures that the corner work left open. The drawn
+preamplifier's own configuration, `signoff/csa.toml`, ends in `SIGNOFF PASS`.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 265 e | 220 e | 302 e | open at ff_hot |
-| gain after trim | 10 mV/fC ± 3 % | 10.07 | 10.02 | 9.83 | met |
-| gain before trim, middle codes | 8 to 12 mV/fC | 9.94 | 9.18 | 10.74 | met |
-| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.013 to 1.020 | 1.139 to 1.145 | 1.031 to 1.041 | met |
-| integral nonlinearity, 0 to 50 fC | ≤ 1 % | 0.19 % | 0.14 % | 0.16 % | met |
-| undershoot at 50 fC | ≤ 2 % | 0.05 % | 0.16 % | 0.03 % | met |
-| undershoot under mismatch, 16 samples | ≤ 2 % | 0.42 % | | | met |
-| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 81° | 77° | 75° | met |
-| first-stage phase margin | ≥ 45° | 87° | 93° | 82° | met |
-| output-stage phase margin, 2 pF | ≥ 45° | 71° | 71° | 73° | met |
-| supply power, idle | ≤ 1.5 mW | 1.26 mW | | | met |
-| start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 561 µs | 1114 µs | 1159 µs | open at ss_cold and ff_hot |
-| drop across the reset, idle | ≤ 30 mV | 11.4 mV | 11.5 mV | 37.6 mV | open at ff_hot |
-| OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 8.1 mV | 5.7 mV | 25.0 mV | met |
-| first-stage headroom at 50 fC | ≥ 150 mV | 260 mV | 325 mV | 180 mV | met |
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 257.9 e | 235.3 e | 294.3 e |
+| gain after trim | 10 mV/fC ± 3 % | 10.03 | 9.96 | 10.04 |
+| gain before trim, middle codes | 8 to 12 mV/fC | 9.91 | 9.07 | 10.83 |
+| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.042 to 1.050 | 1.049 to 1.059 | 1.006 to 1.014 |
+| integral nonlinearity, 0 to 50 fC | ≤ 1 % | 0.12 % | 0.20 % | 0.10 % |
+| undershoot at 50 fC | ≤ 2 % | 0.03 % | 0.14 % | 0.00 % |
+| undershoot at 50 fC, 16 mismatch samples | ≤ 2 % | 0.11 % | | |
+| undershoot at 2 fC | ≤ 2 % | 0.06 % | 0.65 % | 0.00 % |
+| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.45 % | | |
+| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 76.4° | 76.6° | 78.1° |
+| first-stage phase margin | ≥ 45° | 58.2° | 62.0° | 54.0° |
+| output-stage phase margin, 2 pF | ≥ 45° | 55.6° | 57.3° | 54.4° |
+| first-stage loop gain at 325 kHz | ≥ 50 | 67.7 | 77.0 | 54.7 |
+| output-stage loop gain at 325 kHz | ≥ 50 | 55.8 | 53.6 | 58.1 |
+| supply power, idle | ≤ 1.5 mW | 0.994 mW | | |
+| start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 285 µs | 453 µs | 447 µs |
+| drop across the reset, idle | ≤ 30 mV | 10.5 mV | 7.2 mV | 9.2 mV |
+| OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 21.1 mV | 17.7 mV | 26.1 mV |
+| first-stage headroom at 50 fC | ≥ 150 mV | 290 mV | 359 mV | 207 mV |
+| smallest Vds − Vdsat in the shaper stages, 50 fC | ≥ 50 mV | 135.5 mV | 117.8 mV | 53.0 mV |
+| test pulse after a short CAL | ≤ 0.5 % | 0.014 % | 0.007 % | 0.009 % |
 
-The last three rows, and the test pulse after a short CAL (at most 0.06 % of change), are rows
-of the project's own that carry findings of the design review in doc/design_review.rst. The
-ENC shares at tt are 237 e for the preamplifier, 90 e for stage 1, 45 e for stage 2 and 56 e
-for the bias block, and the input device's flicker noise alone is 102 e.
+The rows from the 2 fC undershoot down are rows of the project's own that carry findings of
+the design review in doc/design_review.rst. The ENC shares at ff_hot on the schematic are
+264 e for the preamplifier, 110 e for stage 1, 73 e for stage 2 and 44 e for the bias block,
+and doc/noise.rst gives the floor that the front end sets. The crossings of the ranges were
+run once outside CI on the schematic (doc/crossings.rst); the cases that miss there are
+listed in `signoff/pending`. CI took 1838 s on 8 cores.
 
 ![Output pulse](doc/channel_pulse.png)
 
-The plot is written by `make plots` from the channel bench at tt (schematic): 20 fC at IN,
-gain code 8 and TAU code 3, before trim.
+The plot is written by `make plots` from the channel bench at tt (extracted preamplifier,
+schematic shaper): 20 fC at IN, gain code 8 and TAU code 3, before trim.
 
 ## Layout
 
