@@ -26,20 +26,21 @@ XM3 mirror mirror source3 source3 sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.
 XM4 drive mirror source4 source4 sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ matches xm3
 
 * output stage
-XM6 OUT drive VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ gm/id 16 at 210 ua, its gm sets the output pole with 2 pf and c3
-XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=212u l=2u ng=24 as=42.93p ad=40.28p ps=239.4u pd=221.1u $ 210 ua at tt, wide for a low vdsat at the bottom of the swing
+XM6 OUT drive VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ gm/id 15 at 260 ua, its gm sets the output pole with 2 pf and c3
+XM7 OUT bias_filtered VSS VSS sg13_lv_nmos w=265u l=2u ng=30 as=53p ad=50.35p ps=294.7u pd=276.4u $ 260 ua at tt for the phase margin, wide for a low vdsat at the bottom of the swing
 
 * compensation
-* A direct 0.6 pf sets the loop gain at 325 khz. The tee of two 6.9 pf capacitors with 10 kohm to
-* vdd adds 3.5 pf above about 1 mhz, so the crossover falls to about 18 mhz and the amplifier's
+* A direct 0.5 pf sets the loop gain at 325 khz. The tee of two 6.9 pf capacitors with 4.2 kohm to
+* vdd adds 3.5 pf above about 3 mhz, so the crossover falls to about 18 mhz and the amplifier's
 * white noise reaches OUT over a third of the bandwidth that a plain miller capacitor would need.
-* No nulling resistor is needed, because the miller zero of the 4.1 pf total stays far above the
-* crossover.
-XCC1 drive OUT cap_cmim w=14.2u l=14.2u $ 0.3 pf, half of the direct part
-XCC2 drive OUT cap_cmim w=14.2u l=14.2u $ 0.3 pf, half of the direct part
+* The tee resistor is kept low, because below the tee's zero its capacitors still add to the
+* miller capacitance at 325 khz. No nulling resistor is needed, because the miller zero of the
+* 4 pf total stays far above the crossover.
+XCC1 drive OUT cap_cmim w=13u l=13u $ 0.25 pf, half of the direct part
+XCC2 drive OUT cap_cmim w=13u l=13u $ 0.25 pf, half of the direct part
 XCT1 drive tee cap_cmim w=68u l=68u $ 6.9 pf, bottom plate on the tee
 XCT2 tee OUT cap_cmim w=68u l=68u $ 6.9 pf, bottom plate on OUT
-XRT tee VDD VSS rppd w=1u l=40u b=0 $ 10 kohm, zero of the tee near 1 mhz
+XRT tee VDD VSS rppd w=1u l=16u b=0 $ 4.2 kohm, zero of the tee near 3 mhz
 
 * tau controls
 XIN0 tau0_n TAU0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static level only
