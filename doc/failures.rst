@@ -176,11 +176,11 @@ Output-stage loop gain at the hot crossings
 The output stage's loop gain at 325 kHz read 40.2 at ss_hot_wcs and 49.0 at ff_wcs against 50
 (sh2_loop bench, extracted csa). Two causes add up there. The first stage's gain is only about
 25, because the NMOS pair's output conductance is near 30 µS even at L = 3 µm, so the loop's
-dominant pole lies less than a decade below the shaping frequency. And with 10 kΩ the tee's zero sat near
-1 MHz, so at 325 kHz the tee still added to the 0.6 pF direct Miller capacitance, more so with
-the wcs resistors. The tee resistor is now 4.2 kΩ (zero near 3 MHz), the direct part 0.5 pF,
-and the output sink carries 260 µA at tt in place of 210 µA to win back the phase margin.
-The crossover stays near 18 MHz at tt. Items 2 and 3 and the operating points below ran the
+dominant pole lies less than a decade below the shaping frequency. And with 10 kΩ the tee's
+zero sat near 1 MHz, so at 325 kHz the tee still added to the 0.6 pF direct Miller capacitance,
+more so with the wcs resistors. The tee resistor is now 4.2 kΩ (zero near 3 MHz), the direct
+part 0.5 pF, and the output sink carries 260 µA at tt in place of 210 µA to win back the phase
+margin. The crossover stays near 18 MHz at tt. Items 2 and 3 and the figures at rest ran the
 sh2_loop bench's deck on a copy, with the schematic csa.
 
 1. The kept change gives a loop gain of 54.6 at ss_hot_wcs and 67.1 at ff_wcs, and the lowest
@@ -188,8 +188,10 @@ sh2_loop bench's deck on a copy, with the schematic csa.
    The price is 0.07 mW of supply at ff_wcs (1.17 to 1.25 mW, power bench, schematic), 3.8 mV
    more baseline error at ff_hot (26.7 to 30.5 mV, dc bench, schematic), and 0.2 to 0.5 e of
    ENC at ff_hot, ff_hot_low, ff_wcs and ss_hot_wcs (294.5, 287.2, 289.0 and 281.9 e, noise
-   bench, extracted csa). At rest, the wider sink lowers the drive node, so XM2 keeps 64.5 mV of
-   Vds − Vdsat at ff_hot_low in place of 79.8 mV.
+   bench, extracted csa). The wider sink lowers the drive node, so XM2 keeps 63.7 mV of
+   Vds − Vdsat through 50 fC at ff_hot_low, where it had 79.8 mV at rest before. At the
+   trimmed codes the smallest margin is still XMB's 53.0 mV at ff_hot and stage 1's XINM at
+   52.3 mV at ff_hot_low (pulse bench, extracted csa).
 2. A tail of 18 fingers in place of 16, with the 4.2 kΩ tee, the wider sink and the 0.6 pF
    direct part, gave 54.7 at ss_hot_wcs, but XM1 kept only 49.9 mV of Vds − Vdsat at rest at
    ff_hot_low, where it had 56.8 mV, because the mirror's gate voltage grows faster with the
