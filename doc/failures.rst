@@ -192,3 +192,78 @@ The attempts on the preamplifier while its reset was referred to IN, all on the 
    300.8 e, 1.9 times 301.1 e. Isat is 1.8 times with a 50 pF sink filter.
 7. A 16 pF load-gate filter took over 1 ms to settle at tt.
 8. A 24/1 µm gain-boost pair gave 27 e of flicker noise each. It is 48/2 µm.
+
+Open-loop gain and cascode margin
+---------------------------------
+
+The design review set two budgets on the preamplifier alone: an open-loop DC gain of at least
+10,000, and at least 50 mV of Vds − Vdsat on every device of the folded cascode (xm1a/b, xmn1,
+xmc1, xmp3, xmp4) at rest and through 50 fC. The testbench benches/csa_swing.sp loads the csa
+as csa_loop.sp does, opens the loop at IN with the voltage probe and reads −v(OUTP)/v(IN) at
+1 Hz (open_loop_gain). It runs 50 fC at 5 µs and prints the lowest margin of each device over
+the transient (cascode_margin_mv, row cascode_margin of signoff/csa.toml). The devices are
+found by their nets (nepshaper/probes.py), so the fingers of the extraction are judged too.
+The loop gain at 1 Hz (loop_gain_1hz) reads lower than open_loop_gain, because at 1 Hz the
+reset's feedback is shared with the conductance at IN.
+
+At rest the reset and the 32 copies carry the input's gate current in weak inversion with 7 to
+26 mV across them, where each conducts about 1.2 I/Ut. The copies alone load OUTP with about as
+much conductance as the cascode and the load together, so the gain is bounded by gm1/(33 g)
+and the budget is missed at every corner. A wider input device raises its gate current, and so
+g, in proportion to gm1, and a lower Isat would raise the drop at ff, 85 °C, 1.08 V past 30 mV,
+so only more current at the input device's density, with its sink and the VREF1 replica, can
+raise the bound.
+
+The figures below are from the committed design before the attempts (csa_swing and a copy
+of it that prints the devices' conductances, schematic). The conductance of the cascode and the
+load is the total at OUTP, found with IN held, less that of the copies.
+
+=============  ==============  =========  ================  ================  ==============
+Corner         open_loop_gain  gm1 (mS)   copies (nS)       cascode (nS)      gm1/(33 g)
+=============  ==============  =========  ================  ================  ==============
+tt             5,519           3.55       411               240               8,360
+ss_cold        5,038           3.81       486               286               7,590
+ff_hot         4,201           3.25       470               313               6,690
+ff_hot_low     5,673           3.17       236               325               13,000
+ss_bcs         5,001           3.81       482               289               7,660
+ff_wcs         4,279           3.25       459               309               6,850
+ss_hot_wcs     4,957           3.02       338               276               8,650
+ff_cold_bcs    5,406           4.13       546               232               7,350
+=============  ==============  =========  ================  ================  ==============
+
+The cascode margins of the same design were 50.7 mV at tt (xmp3), 39.9 mV at ss_cold (xmp3)
+and 41.7 mV at ff_hot (xmp4) (csa_swing, extracted). On the schematic they were 40.4 mV at
+ss_bcs (xmp3), 40.1 mV at ff_wcs (xmp4), 48.5 mV at ff_cold_bcs (xmp3) and 50.2 mV at
+ss_hot_wcs (xmn1). The PMOS stack has
+only 375 mV at ff_hot, and xmp3's Vds follows the xmpcb diode less xmp4's Vsg, which grows
+by about 50 mV from ss_cold to ff_hot. The split of that room therefore trades xmp3 at ss_cold
+against xmp4 at ff_hot, and was already even. Operating-point sweeps of xmpcb's width and
+length moved both ends in the same ratio, and a twice as wide xmp4 saved only 3 mV of its
+Vdsat, but a longer xmp4 cut that growth. The attempts, all on the margin:
+
+1. The load reference at half its density: xmpb, xmbt, xmpg, xmrp and xmp3 twice as wide,
+   and xmpcb 2.85 µm long to even the split again. xmp3's Vdsat fell by about 11 mV at
+   ff_hot. The margin rose to 56.2 mV at tt, 46.1 mV at ss_cold (xmp3) and 47.8 mV at ff_hot
+   (xmp4) (csa_swing, extracted), and the ENC at ff_hot to 302.2 e on the schematic and
+   297.5 e extracted (noise bench). At the lower density the L 4 µm xmrp and xmp3 copied the
+   L 1 µm diode 3.2 and 6.4 % high, so Isat and the load current rose. Replaced by attempt 2.
+2. As attempt 1 with xmp3 at 170 µm and xmrp at 13.2 µm, which restore both currents within
+   1 %, and xmpcb at 2.8 µm. The margin was 56.5 mV at tt, 46.3 mV at ss_cold (xmp3), 48.7 mV
+   at ff_hot (xmp4), 46.3 mV at ss_bcs (xmp3), 48.9 mV at ff_wcs (xmp4) and 49.4 mV at
+   ss_hot_wcs (xmn1) (csa_swing, extracted). With the channel, extracted csa: ENC 258.7,
+   236.1 and 295.7 e, phase margin at least 76.4°, reset drop 10.4, 7.0 and 9.1 mV,
+   start-up at most 470 µs at tt, ss_cold and ff_hot.
+3. As attempt 2 with xmp4 at 450/1.5 µm in place of 300/0.5 µm and xmpcb at 3.1 µm. The
+   longer cascode's Vsg follows xmpcb's more closely, so xmp3's Vds grows by about 5 mV from
+   ss_cold to ff_hot in place of 11 mV. The margin is 55.6 mV at tt, 47.5 mV at ss_cold
+   (xmp3), 51.6 mV at ff_hot (xmp4), 56.3 mV at ff_hot_low, 47.5 mV at ss_bcs (xmp3), 51.8 mV
+   at ff_wcs, 55.6 mV at tt_capwcs and tt_capbcs, 49.3 mV at ss_hot_wcs (xmn1) and 56.2 mV at
+   ff_cold_bcs (csa_swing, extracted). With the channel, extracted csa: ENC 259.1, 235.6 and
+   296.2 e, phase margin at least 77.1°, reset drop 10.4, 7.0 and 9.0 mV, start-up at most
+   468 µs at tt, ss_cold and ff_hot. Kept. The cell is 570.5 µm wide in place of 460.4 µm.
+
+The margin is still short at ss_cold and ss_bcs (xmp3, 47.5 mV) and at ss_hot_wcs (xmn1,
+49.3 mV). On the NMOS side the fold node sits at 6/17 of VREF1, so at ss, 85 °C, 1.08 V with
+bcs passives, outside the listed crossings, xmn1 has 48.9 mV at rest and xmc1 49.9 mV at full
+scale. The open-loop gain after attempt 3 is 5,391 at tt, 4,936 at ss_cold and 4,538 at
+ff_hot (csa_swing, extracted), so that budget stays open as described above.

@@ -292,3 +292,36 @@ def signal_devices(netlist, stages=SIGNAL_STAGES):
     if missing:
         raise SimulationError(f"no signal-path devices of {', '.join(missing)} in {netlist}")
     return devices
+
+
+# the folded cascode's devices by gate net and by the nets on their drain and source
+CASCODE = {
+    "xm1": ("in", {"f", "vdd"}),
+    "xmn1": ("vnb", {"f", "vss"}),
+    "xmc1": ("vcn", {"outp", "f"}),
+    "xmp3": ("vpbf", {"pl", "vdd"}),
+    "xmp4": ("vcp", {"outp", "pl"}),
+}
+
+
+def cascode_devices(netlist):
+    """Instance names of the csa's folded-cascode MOS for each device of the schematic, found
+    by their nets so that the fingers of an extraction are found as well."""
+    found = {device: [] for device in CASCODE}
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "csa"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            for device, (gate, ends) in CASCODE.items():
+                if words[2] == gate and {words[1], words[3]} == ends:
+                    found[device].append((words[0], words[5]))
+    missing = [device for device, names in found.items() if not names]
+    if missing:
+        raise SimulationError(f"no csa device in {netlist} for {', '.join(missing)}")
+    return found

@@ -11,15 +11,15 @@ xmn1 F vnb VSS VSS sg13_lv_nmos w=360u l=2u ng=30 as=72p ad=68.4p ps=396u pd=371
 xmc1 OUTP vcn F VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ wide for a low vgs under the boost pair and a low vdsat
 
 * cascoded load
-xmp3 pl vpbf VDD VDD sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u $ 24 ua at low vdsat, the fast hot corner leaves the load stack 0.37 v
-xmp4 OUTP vcp pl VDD sg13_lv_pmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ wide for a low vdsat in the 0.37 v of the fast hot corner
+xmp3 pl vpbf VDD VDD sg13_lv_pmos w=170u l=1u ng=17 as=33.8p ad=33.8p ps=186.76u pd=186.76u $ 24 ua at half the first load density for a low vdsat, the fast hot corner leaves the load stack 0.37 v
+xmp4 OUTP vcp pl VDD sg13_lv_pmos w=450u l=1.5u ng=45 as=87p ad=87p ps=477.4u pd=477.4u $ wide for a low vdsat in the 0.37 v of the fast hot corner, long so that its vsg tracks xmpcb's over the corners
 
 * bias from the 10 ua pin current
 xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
 xmn2 vpb IBC VSS VSS sg13_lv_nmos w=18u l=4u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ 7 ua, long against the high vds of the fast hot corner
 xmn3 vcp IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 5 ua
-xmpb vpb vpb VDD VDD sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ load density
-xmpcb vcp vcp VDD VDD sg13_lv_pmos w=10.5u l=3u ng=1 as=3.57p ad=3.57p ps=21.68u pd=21.68u $ vsg above the cascode's by the load's vds
+xmpb vpb vpb VDD VDD sg13_lv_pmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ load density, low for xmp3's vdsat
+xmpcb vcp vcp VDD VDD sg13_lv_pmos w=10.5u l=3.1u ng=1 as=3.57p ad=3.57p ps=21.68u pd=21.68u $ vsg above the cascode's by the load's vds, evens xmp3 at ss_cold against xmp4 at ff_hot
 
 * fold reference, 6 of 17 units of VREF1
 xrf1 VREF1 fr1 VSS rhigh w=0.5u l=20u b=0 $ 17 equal units, 0.353 of VREF1 puts the fold node inside its window at every corner
@@ -41,12 +41,12 @@ xrf16 fr15 fr16 VSS rhigh w=0.5u l=20u b=0
 xrf17 fr16 VSS VSS rhigh w=0.5u l=20u b=0
 
 * gate bias of the triode filters
-xmpg vgn vpb VDD VDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1.5 ua
+xmpg vgn vpb VDD VDD sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 1.5 ua
 xmg1 vgn vgn gs VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the filters' overdrive, far below vdd so that their gate leakage stays small
 xmg2 gs gs VSS VSS sg13_lv_nmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u $ sink density, gs sits at the sink gate
 
 * cascode gain boost, holds the fold node at vfref
-xmbt bt vpb VDD VDD sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ 60 ua tail
+xmbt bt vpb VDD VDD sg13_lv_pmos w=480u l=1u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u $ 60 ua tail
 xmb1 bm vfref bt VDD sg13_lv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u $ narrow so its vsg clears the cascode's vgs, long for flicker
 xmb2 vcn F bt VDD sg13_lv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 xmb3 bm bm VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, long for flicker
@@ -77,7 +77,7 @@ xmr vgf vgf VRS VDD sg13_lv_pmos w=30u l=5u ng=100 as=5.79p ad=5.7p ps=69.2u pd=
 xmnr vgf vrn VSS VSS sg13_lv_nmos w=0.4u l=16u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 100 times isat, long so that isat holds as vgf moves with the supply
 xmrs VRS vrp VDD VDD sg13_lv_pmos w=0.4u l=4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ the same current into VRS, ota0 carries only the error
 xmrd vrn vrn VSS VSS sg13_lv_nmos w=4u l=16u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ weak inversion so xmnr saturates at the low vgf of ss_cold
-xmrp vrn vpb VDD VDD sg13_lv_pmos w=6.8u l=4u ng=1 as=2.312p ad=2.312p ps=14.28u pd=14.28u $ sets isat, 1.8 times the dc current at IN at ff, 85 c, 1.08 v
+xmrp vrn vpb VDD VDD sg13_lv_pmos w=13.2u l=4u ng=2 as=4.488p ad=2.508p ps=27.76u pd=13.96u $ sets isat, 1.8 times the dc current at IN at ff, 85 c, 1.08 v, trimmed for the l 4 to l 1 mirror at the load density
 xmrq vrp vrp VDD VDD sg13_lv_pmos w=4u l=4u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u $ fingers of xmrs's width
 xmrm vrp vrn VSS VSS sg13_lv_nmos w=3.6u l=16u ng=9 as=0.744p ad=0.744p ps=7.72u pd=7.72u $ a tenth narrower against its higher vds
 xcgf vgf VSS cap_cmim w=10.3u l=10.3u $ filters the reset gate

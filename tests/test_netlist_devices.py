@@ -1,6 +1,7 @@
 import pytest
 
-from nepshaper.channel import input_devices, signal_devices
+from nepshaper.channel import cascode_devices, input_devices, signal_devices
+from nepshaper.probes import scripts
 from nepshaper.sim import SimulationError
 
 CELLS = """* cells
@@ -48,3 +49,38 @@ def test_input_devices_missing(tmp_path):
 def test_signal_devices_missing_stage(tmp_path):
     with pytest.raises(SimulationError, match="stage2"):
         signal_devices(write(tmp_path, CELLS.split(".subckt stage2")[0]))
+
+
+CASCODE_CELLS = """* cells
+.subckt csa IN FB OUTP X VREF1 IBC VDD VSS
+X0 f IN VDD VDD sg13_lv_pmos w=20u l=0.5u
+X1 VDD IN f VDD sg13_lv_pmos w=20u l=0.5u
+X2 VSS vnb f VSS sg13_lv_nmos w=12u l=2u
+X3 OUTP vcn f VSS sg13_lv_nmos w=10u l=0.5u
+X4 pl vpbf VDD VDD sg13_lv_pmos w=10u l=1u
+X5 OUTP vcp pl VDD sg13_lv_pmos w=10u l=0.5u
+X6 vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u
+X7 IBC f vnb VSS sg13_lv_nmos w=0.15u l=40u
+X8 vcn f bt VDD sg13_lv_pmos w=12u l=2u
+.ends
+"""
+
+
+def test_cascode_devices_by_nets(tmp_path):
+    found = cascode_devices(write(tmp_path, CASCODE_CELLS))
+    assert {device: [name for name, _ in fingers] for device, fingers in found.items()} == {
+        "xm1": ["x0", "x1"], "xmn1": ["x2"], "xmc1": ["x3"], "xmp3": ["x4"], "xmp4": ["x5"]}
+    assert found["xmp4"] == [("x5", "sg13_lv_pmos")]
+
+
+def test_cascode_devices_missing(tmp_path):
+    with pytest.raises(SimulationError, match="xmp4"):
+        cascode_devices(write(tmp_path, CASCODE_CELLS.replace("X5 OUTP vcp pl", "X5 OUTP vcp n3")))
+
+
+def test_cascode_probe_scripts(tmp_path):
+    saves, margins = scripts(write(tmp_path, CASCODE_CELLS))
+    assert saves.splitlines()[:3] == ["* folded cascode probes", ".control", "setcirc 2"]
+    assert "save @n.xdut.x1.nsg13_lv_pmos[vds] @n.xdut.x1.nsg13_lv_pmos[vdss]" in saves
+    assert margins.rstrip().endswith(".endc")
+    assert "let cascode_all = " in margins
