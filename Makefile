@@ -23,14 +23,14 @@ gds:
 layout-png: gds
 	$(PYTHON) layout/plot.py
 
-# shortest bench of each row at the crossings of the specified ranges, schematic, outside CI
+# shortest bench of each row at the crossings of the specified ranges, drawn csa extracted, outside CI
 CROSSINGS := ff_hot_low,ss_bcs,ff_wcs,tt_capwcs,tt_capbcs,ss_hot_wcs,ff_cold_bcs
 CROSSING_BENCHES := dc trim noise csa_loop sh1_loop sh2_loop startup channel cal_width power linearity pulse
 
-crossings:
+crossings: gds
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--samples 0 --schematic -j 5 --out build/crossings 2>&1 | tee build/crossings.log
+		--samples 0 -j 8 --out build/crossings 2>&1 | tee build/crossings.log
 
 test: pytest signoff pending
 
