@@ -3,9 +3,10 @@ Crossings
 
 Each row's shortest bench was run once outside CI at the crossings of the specified ranges, by
 ``make crossings`` (configuration ``benches/crossings.toml``, the sign-off configuration with
-these corners added). The run was made on commit 741196b, on the schematic of every block and
-without the preamplifier's estimated wire loads, which its drawing replaced, before the
-output-stage noise rework. Mismatch rows were left out (``--samples 0``).
+these corners added). The last run was made on commit 530deea, with the drawn preamplifier
+extracted and the other blocks as schematics, after the output stage's loop-gain change and
+the preamplifier's new load. Mismatch rows were left out (``--samples 0``). The run took
+55 minutes on 8 cores.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -51,7 +52,7 @@ output-stage noise rework. Mismatch rows were left out (``--samples 0``).
      - −20 °C
      - bcs
 
-.. list-table:: Results (schematic, commit 741196b)
+.. list-table:: Results (drawn preamplifier extracted, commit 530deea)
    :header-rows: 1
 
    * - Row
@@ -65,223 +66,198 @@ output-stage noise rework. Mismatch rows were left out (``--samples 0``).
      - ff_cold_bcs
    * - ``enc``
      - ≤ 300 e
-     - 308.9
-     - 254.1
-     - 309.4
-     - 270.1
-     - 279.5
-     - 298.2
-     - 261.4
+     - 288.4
+     - 241.2
+     - 289.7
+     - 256.8
+     - 262.8
+     - 281.8
+     - 246.4
    * - ``gain_trimmed``
      - 9.7 to 10.3 mV/fC
-     - 9.85
-     - 9.928
-     - 9.951
+     - 9.93
+     - 10.03
+     - 9.97
      - 10.02
-     - 9.905
-     - 9.898
-     - 9.961
+     - 10
+     - 9.92
+     - 10.05
    * - ``peaking_time``
      - 0.8 to 1.2 µs
-     - 1.056 to 1.067
-     - 0.9699 to 0.9759
-     - 1.041 to 1.051
-     - 1.029 to 1.041
-     - 1.001 to 1.007
-     - 1.053 to 1.066
-     - 1.023 to 1.028
+     - 1.01 to 1.02
+     - 0.985 to 0.994
+     - 1.06 to 1.07
+     - 1.05 to 1.06
+     - 1.02 to 1.03
+     - 1.07 to 1.08
+     - 0.974 to 1.01
    * - ``inl``
      - ≤ 1 %
-     - 0.111
-     - 0.124
-     - 0.117
-     - 0.106
-     - 0.121
-     - 0.109
-     - 0.143
+     - 0.0898
+     - 0.151
+     - 0.127
+     - 0.133
+     - 0.113
+     - 0.129
+     - 0.144
    * - ``undershoot``
      - ≤ 2 %
      - 0
-     - 0.0002323
-     - 0.1631
-     - 0.1215
-     - 0.0001759
-     - 0.1272
-     - 0.0003129
+     - 0
+     - 0.198
+     - 0.165
+     - 0
+     - 0.164
+     - 0
    * - ``preamp_phase_margin``
      - ≥ 55°
-     - 75.37
-     - 78.59
-     - 76.19
-     - 76.02
-     - 77.4
-     - 75.04
-     - 78.33
+     - 76.60
+     - 79.30
+     - 77.42
+     - 76.33
+     - 78.01
+     - 75.34
+     - 79.04
    * - ``power``
      - ≤ 1.5 mW
-     - 0.8444
-     - 0.7986
-     - 1.105
-     - 0.9411
-     - 0.9411
-     - 0.7996
-     - 1.105
+     - 0.95
+     - 0.896
+     - 1.25
+     - 1.06
+     - 1.06
+     - 0.898
+     - 1.24
    * - ``function_corners``
      - 8 to 12 mV/fC
-     - 11.01
-     - 11.16
-     - 9.231
-     - 9.234
-     - 11.22
-     - 9.186
-     - 11.23
+     - 10.70
+     - 10.79
+     - 8.97
+     - 8.98
+     - 10.84
+     - 8.93
+     - 10.85
    * - ``shaper1_phase_margin``
      - ≥ 45°
-     - 51.99
-     - 50.24
-     - 53.48
-     - 53.02
-     - 49.63
-     - 57.47
-     - 45.49
+     - 53.29
+     - 55.31
+     - 60.66
+     - 60.36
+     - 56.00
+     - 59.92
+     - 55.95
    * - ``shaper2_phase_margin``
      - ≥ 45°
-     - 49.77
-     - 50.95
-     - 52.24
-     - 54.52
-     - 49.19
-     - 58.77
-     - 44.47
+     - 54.87
+     - 55.20
+     - 56.45
+     - 56.77
+     - 54.48
+     - 58.61
+     - 52.46
    * - ``startup``
      - ≤ 1000 µs
-     - 692.2
-     - 396.3
-     - 445.6
-     - 298.4
-     - 260.9
-     - 573.7
-     - 116.8
+     - 725.3
+     - 400.0
+     - 538.0
+     - 307.8
+     - 273.1
+     - 579.9
+     - 160.4
    * - ``reset_drop``
      - ≤ 30 mV
-     - 26.63
-     - 8.242
-     - 7.751
-     - 12.45
-     - 12.45
-     - 11.67
-     - 11.33
+     - 22.43
+     - 7.12
+     - 9.21
+     - 10.44
+     - 10.44
+     - 10.04
+     - 9.67
    * - ``baseline``
      - ≤ 50 mV
-     - 28.33
-     - 18.91
-     - 28.79
-     - 22.34
-     - 22.34
-     - 26.38
-     - 19.93
+     - 30.04
+     - 20.57
+     - 30.49
+     - 24.05
+     - 24.05
+     - 28.74
+     - 21.08
    * - ``stage1_headroom``
      - ≥ 150 mV
-     - 204.5
-     - 357
-     - 206.1
-     - 289.5
-     - 290
-     - 301.5
-     - 264.8
+     - 205.6
+     - 356.8
+     - 207.1
+     - 290.6
+     - 289.9
+     - 302.4
+     - 265.4
    * - ``stage_saturation``
      - ≥ 50 mV
-     - 52.71
-     - 118.9
+     - 52.25
+     - 113.2
      - 53.02
-     - 137.2
-     - 137.2
-     - 69.82
+     - 136.6
+     - 137.3
+     - 66.85
      - 149.3
    * - ``undershoot_small``
      - ≤ 2 %
+     - 0.0046
      - 0
-     - 0.009083
-     - 0.5646
-     - 0.5081
-     - 0.008253
-     - 0.4558
-     - 0.009033
+     - 0.696
+     - 0.674
+     - 0
+     - 0.579
+     - 0.0017
    * - ``shaper1_loop_gain``
      - ≥ 50
-     - 61.05
-     - 87.45
-     - 61.14
-     - 70.06
-     - 79.23
-     - 55.45
-     - 100.2
+     - 51.91
+     - 78.72
+     - 56.70
+     - 65.41
+     - 71.00
+     - 51.91
+     - 89.22
    * - ``shaper2_loop_gain``
      - ≥ 50
-     - 46.48
-     - 56.61
-     - 52.53
-     - 52.21
-     - 56.69
-     - 42.73
-     - 70.19
+     - 59.96
+     - 73.53
+     - 67.10
+     - 67.36
+     - 73.25
+     - 54.58
+     - 90.17
    * - ``cal_width``
      - ≤ 0.5 %
-     - 0.673
-     - 0.000889
-     - 0.00319
-     - 0.00302
-     - 0.0054
-     - 0.0045
-     - 6.64e-06
-
-Four cases missed in that run. The ENC read 308.9 e at ff_hot_low and 309.4 e at ff_wcs,
-for the output-stage noise that the design review records as RW1. The output stage's phase
-margin was 44.47° at ff_cold_bcs, and its loop gain at 325 kHz 46.5 at ff_hot_low and 42.7 at
-ss_hot_wcs (RW3). The test pulse after a short CAL differed by 0.673 % from the one after a
-long CAL at ff_hot_low, against 0.5 %.
-
-Rerun after the noise rework
-----------------------------
-
-The benches of those cases were run again at four crossings on commit 21b3d0a, with the drawn
-preamplifier extracted and the other blocks as schematics (``signoff sim benches/crossings.toml
-noise sh2_loop cal_width --corner ff_hot_low,ff_wcs,ss_hot_wcs,ff_cold_bcs --samples 0``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - ff_hot_low
-     - ff_wcs
-     - ss_hot_wcs
-     - ff_cold_bcs
-   * - ``enc``
-     - ≤ 300 e
-     - 286.9
-     - 288.6
-     - 281.4
-     - 244.5
-   * - ``shaper2_phase_margin``
-     - ≥ 45°
-     - 55.65
-     - 56.13
-     - 59.03
-     - 51.98
-   * - ``shaper2_loop_gain``
-     - ≥ 50
-     - 52.03
-     - 49.03
-     - 40.2
-     - 77.57
-   * - ``cal_width``
-     - ≤ 0.5 %
-     - 0.0147
-     - 0.00977
+     - 0.0226
+     - 0.0114
      - 0.0174
-     - 0.0078
+     - 0.0185
+     - 0.0204
+     - 0.0244
+     - 0.0104
 
-The output stage's loop gain at 325 kHz still misses at ss_hot_wcs and ff_wcs and stands in
-``signoff/pending`` under ``crossings``. The other benches were not run again at the
-crossings since the noise rework and the new drawing.
+Every row is met at every crossing. The output stage's loop gain at 325 kHz, which missed at
+ss_hot_wcs and ff_wcs before, is 54.6 and 67.1 (design failures note, "Output-stage loop
+gain at the hot crossings"). The tightest cases are the ENC at ff_wcs (289.7 e), stage 1's
+loop gain at ff_hot_low (51.9) and the stage margin at ff_hot_low (52.3 mV, stage 1's XINM).
+
+The preamplifier's own bench ``csa_swing`` belongs to the csa's configuration and was run at
+the crossings by hand on the same circuit, extracted. Its cascode margin is 56.3 mV at
+ff_hot_low, 47.5 mV at ss_bcs (xmp3), 51.8 mV at ff_wcs, 55.6 mV at tt_capwcs and tt_capbcs,
+49.3 mV at ss_hot_wcs (xmn1) and 56.2 mV at ff_cold_bcs, against the 50 mV of the design
+review. The two misses are listed in ``signoff/pending``.
+
+At the lowest supply the output carries the specified 0.5 V swing at the trimmed code. A
+higher gain code with 50 fC asks for more, and in pulse runs at ff_hot_low the output stage's
+sink XM7 kept 9.3 mV of Vds − Vdsat at code 9 and left saturation at code 15 (pulse bench,
+extracted, run outside this table).
+
+Earlier runs
+------------
+
+The first run, on commit 741196b with every block as a schematic, missed four cases: the ENC
+at ff_hot_low (308.9 e) and ff_wcs (309.4 e), the output stage's phase margin at ff_cold_bcs
+(44.5°), its loop gain at ff_hot_low (46.5) and ss_hot_wcs (42.7), and the test pulse after a
+short CAL at ff_hot_low (0.673 %). The output-stage noise rework and the CAL source
+resistance closed all but the loop gain, which a rerun on commit 21b3d0a left at 40.2 at
+ss_hot_wcs and 49.0 at ff_wcs.

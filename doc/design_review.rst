@@ -163,7 +163,7 @@ RV4).
        input moves the trimmed gain 4 % low at ff, 85 °C, 1.08 V with 5 pF and 2.7 % from
        1 to 10 pF.
      - The folded cascode was resized around a smaller input device (two halves of 180 µm at 100 µA each): sink 360/2 µm, cascode 200/0.5 µm, load 90/1 µm at 24 µA, boost pair 48/2 µm on a 60 µA tail, and the fold node set at 6/17 of VREF1.
-     - Open-loop AC deck of the csa at 100 Hz on the schematic, run once outside CI: 10,210 to 19,736 over tt, ss_cold, ff_hot and the crossings with the reset and the copies held at their operating point, but 4,300 to 5,800 with them attached, because 33 reset widths in their linear region load OUTP. The smallest Vds − Vdsat of the folded cascode through 50 fC is 38 mV (xmp3 at ss_cold) and 40 mV (xmp4 at ff_hot). Both stay open and are listed in ``signoff/pending``.
+     - Bench ``csa_swing`` of the csa's own sign-off configuration, which opens the loop at IN and reads the gain at 1 Hz, and row ``cascode_margin`` (the smallest Vds − Vdsat of the folded cascode's devices at rest and through 50 fC, at least 50 mV). With the drawn csa extracted the gain is 4,538 to 5,391 at tt, ss_cold and ff_hot, because the reset and its 32 copies load OUTP in their linear region and bound it near gm1/(33 g). After three recorded attempts (design failures note) the margin is 47.5 mV at ss_cold (xmp3) and 51.6 mV at ff_hot. Both stay open and are listed in ``signoff/pending``.
    * - C2
      - serious
      - The output stage's loop crosses unity near 4.6 MHz, a loop gain near 14 at the
@@ -253,7 +253,7 @@ RV4).
        which about 110 e lies between 2 and 100 MHz, all from the output stage, whose noise
        reaches OUT unfiltered up to its loop crossover of 40 to 60 MHz.
      - The output stage's compensation is a 0.6 pF direct Miller capacitance with a tee of two 6.9 pF capacitors and 10 kΩ to VDD, which adds 3.5 pF above about 1 MHz, so the crossover falls to about 18 MHz and no nulling resistor is needed. R2 and R3 were halved. The band-limiting resistor in series with OUT was not built.
-     - Row ``enc`` at every corner. Noise bench: 299.7 e at ff_hot on the schematic (was 318.8 e); 294.3 e with the drawn preamplifier extracted in the CI run of commit 0472822, and 281 to 289 e at the hot crossings (doc/crossings.rst).
+     - Row ``enc`` at every corner. Noise bench: 299.7 e at ff_hot on the schematic (was 318.8 e); 294.3 e with the drawn preamplifier extracted in the CI run of commit 0472822, and 281 to 289 e at the hot crossings (Crossings note).
    * - RW2
      - serious
      - Reset drop at ff, 85 °C, 1.08 V: 27.4 mV matched with Isat 1.70 times the DC
@@ -265,11 +265,11 @@ RV4).
      - minor
      - The output stage's loop gain at 325 kHz with the TAU code that the trim picks at
        27 °C falls to 38.4 at ss, 85 °C, 1.08 V and 44.2 at tt, 85 °C, 1.08 V.
-     - None. Listed in ``signoff/pending``.
-     - sh2_loop bench in the crossing runs. After the noise rework, with the drawn preamplifier extracted: 40.2 at ss, 85 °C, 1.08 V with wcs passives and 49.0 at ff, 85 °C, 1.32 V with wcs passives, so the case stays open.
+     - The tee's resistor cut to 4.2 kΩ, the direct Miller part to 0.5 pF, and the output sink widened to 260 µA at tt for the phase margin (design failures note, "Output-stage loop gain at the hot crossings").
+     - Row ``shaper2_loop_gain`` at every corner, and the sh2_loop bench in the crossing run of commit 530deea with the drawn preamplifier extracted: 54.6 at ss, 85 °C, 1.08 V with wcs passives and 67.1 at ff, 85 °C, 1.32 V with wcs passives, phase margin at least 52.5° (Crossings note).
    * - RW4
      - minor
      - At ss, 85 °C, 1.08 V with bcs capacitors, 50 fC leaves the preamplifier cascode xmc1
        39 mV of Vds − Vdsat, a second case of the folded cascode's shortfall (C1).
-     - None.
-     - Listed in ``signoff/pending`` with C1.
+     - The longer cascoded load (xmp4 450/1.5 µm) and its retuned bias, as in C1.
+     - Row ``cascode_margin`` at tt, ss_cold and ff_hot, and ``csa_swing`` at the crossings (extracted) and at this case: at ss, 85 °C, 1.08 V with bcs passives xmc1 keeps 49.9 mV (was 39 mV) and xmn1 48.9 mV, and at ss_hot_wcs xmn1 49.3 mV. Listed in ``signoff/pending`` with C1.

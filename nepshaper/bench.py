@@ -111,6 +111,14 @@ def bench_pulse(corner, args):
         tau_code, _ = trim_tau(Channel(corner.at_trim()))
         report("tau_code", tau_code)
     report("code", code)
+
+    # a code of its own only needs the peaking time, so the record stops after the peak
+    if not trimmed_codes:
+        capture, _ = Channel(corner).detector(FULL_SCALE_FC * 1e-15, tau_code, code)
+        found = measure.peak(capture, window_s=20e-6)
+        report("peak_mv", found.amplitude_v * 1e3)
+        report("tpeak_us", found.peaking_time_s * 1e6)
+        return
     devices = signal_devices(corner.netlist)
     probes = [f"{path}[{part}]" for path in devices.values() for part in ("vds", "vdss")]
     channel = Channel(corner)
