@@ -245,10 +245,8 @@ def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
 SIGNAL_STAGES = ("stage1", "stage2")
 
 
-def input_devices(netlist):
-    """Instance names of the csa's MOS whose gate is IN, as the netlist or its extraction
-    names them."""
-    names = set()
+def csa_mos(netlist):
+    """Lower-case words of each MOS line inside the csa's subcircuit."""
     inside = False
     for line in netlist.read_text().splitlines():
         words = line.lower().split()
@@ -259,8 +257,13 @@ def input_devices(netlist):
         elif words[0] == ".ends":
             inside = False
         elif inside and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sg13_lv_"):
-            if words[2] == "in":
-                names.add(words[0])
+            yield words
+
+
+def input_devices(netlist):
+    """Instance names of the csa's MOS whose gate is IN, as the netlist or its extraction
+    names them."""
+    names = {words[0] for words in csa_mos(netlist) if words[2] == "in"}
     if not names:
         raise SimulationError(f"no device of the csa has its gate on IN in {netlist}")
     return names
@@ -308,19 +311,10 @@ def cascode_devices(netlist):
     """Instance names of the csa's folded-cascode MOS for each device of the schematic, found
     by their nets so that the fingers of an extraction are found as well."""
     found = {device: [] for device in CASCODE}
-    inside = False
-    for line in netlist.read_text().splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = words[1] == "csa"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sg13_lv_"):
-            for device, (gate, ends) in CASCODE.items():
-                if words[2] == gate and {words[1], words[3]} == ends:
-                    found[device].append((words[0], words[5]))
+    for words in csa_mos(netlist):
+        for device, (gate, ends) in CASCODE.items():
+            if words[2] == gate and {words[1], words[3]} == ends:
+                found[device].append((words[0], words[5]))
     missing = [device for device, names in found.items() if not names]
     if missing:
         raise SimulationError(f"no csa device in {netlist} for {', '.join(missing)}")
