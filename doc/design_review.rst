@@ -102,8 +102,10 @@ fix and with the bench or run that covers it. Rows of the project's own sign-off
      - minor
      - A reset of the held register alone leaves SDO unknown, and a LOAD that sets cal_en
        while CAL is high injects charge.
-     - Reset clears both registers, and CAL is low whenever cal_en changes.
-     - Not built yet: the configuration logic is not in this release.
+     - Reset clears both registers, and chcfg passes a new cal_en to the CAL gate only
+       while CAL is low.
+     - ``logic`` bench: the reset test counts unknown outputs with SDO among them (row
+       ``logic_reset``), and the testbench loads cal_en with CAL high (row ``logic_bench``).
    * - DR13
      - minor
      - The CI budget counted too few runs.

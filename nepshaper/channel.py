@@ -31,6 +31,15 @@ def cal_static(level):
     return f"vcal cal_drive 0 {level:g}\nrcal cal_drive CAL 1k"
 
 
+def peak_grid(start, first=0.7e-6, last=1.5e-6, spacing=10e-9):
+    """A dummy source whose corners force a time point every 10 ns where the peak can fall.
+    With the record's 100 ns steps alone, the gain read a few tenths of a percent apart
+    between decks that differed only before the charge."""
+    count = int(round((last - first) / spacing))
+    points = [(0.0, 0.0)] + [(start + first + index * spacing, index % 2) for index in range(count + 1)]
+    return f"vgrid grid 0 {pwl(points)}\nrgrid grid 0 1meg"
+
+
 def detector_line(events):
     return f"iq 0 IN {pwl(charge_pulses(events))}"
 
@@ -133,16 +142,33 @@ class Channel:
         return Capture(table["time"], table["v(OUT)"], start), table
 
     def detector_then_injection(self, charge, delay, tau_code, gain_code):
-        """OUT after a detector charge at settle_s and a test injection delay later."""
-        from nepshaper.measure import Capture
+        """OUT after a detector charge at settle_s and a test injection delay later. chcfg,
+        under d_cosim, takes both codes and cal_en over its serial port before the charge,
+        and gates the tester's strobe."""
+        from nepshaper import logic
+        from nepshaper.measure import Capture, MeasurementError
 
         start = self.settle_s
+        run = self._run("channel")
+        image = logic.compile_image(run.folder)
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet,
                       cal_low=0.3, cal_high=0.3 + self.cal_step_v)
-        body = "\n".join([cal_line([(start + delay, 1)], self.corner.vdd), CMON_STRAY,
-                          detector_line([(start, charge)])])
-        table = self.transient("channel", setup, body, start + delay + self.record_s, ["v(OUT)"],
-                               maxstep=100e-9)
+        configuration, loaded = logic.netlist(image, self.corner.vdd, gain_code, tau_code,
+                                              [(start + delay, 1)])
+        if loaded >= start:
+            raise SimulationError("chcfg is still loading when the charge arrives")
+        body = "\n".join([TOP, logic.fixture_without_codes(), configuration, CMON_STRAY,
+                          detector_line([(start, charge)]), peak_grid(start), TRANSIENT])
+        probes = ["v(OUT)", *logic.CODE_PROBES]
+        text = run.deck(body, f"save {' '.join(probes)}\n"
+                        f"tran 5e-09 {start + delay + self.record_s:.6g} 0 1e-07\n"
+                        f"wrdata channel.txt {' '.join(probes)}",
+                        setup.params(self.corner), f"channel with chcfg at {self.corner.name}")
+        run.simulate(text)
+        table = run.table("channel.txt")
+        wrong = logic.code_errors(table, start, self.corner.vdd, gain_code, tau_code)
+        if wrong:
+            raise MeasurementError(f"codes from chcfg not in place at the charge: {', '.join(wrong)}")
         return Capture(table["time"], table["v(OUT)"], start), table
 
     def operating_point(self, gain_code=8, tau_code=3, extra=None):

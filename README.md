@@ -110,7 +110,11 @@ The project needs these tools, which CI does not install:
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is
   signed off. A run that ends in `SIGNOFF OPEN` has every failure on the list in
   `signoff/pending`, which CI prints.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, built with XSPICE and
+  d_cosim's Icarus support (ivlng.so, ivlng.vpi and libvvp in its library folder).
+- Icarus Verilog 12 or later (iverilog, vvp) for the configuration logic's benches.
+- The OpenROAD flow scripts under `$FLOW_HOME`, with Yosys (read_slang built in), OpenROAD and
+  KLayout, for the configuration logic's flow.
 - Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module (`.ci/run`
   installs them by version), and GNU make.
 
@@ -134,7 +138,9 @@ make layout-png  # rewrites doc/csa_layout.png
 | benches/ | the shared bench fixture, the power deck, the preamplifier's loop deck and the crossing configuration |
 | layout/ | the drawing script of the preamplifier and its picture |
 | nepshaper/ | command benches, ngspice runs, measurements and the trim procedure |
+| logic/ | the configuration logic chcfg, its testbench, reset test and d_cosim wrapper, and their runner |
+| flow/ | the OpenROAD flow settings, constraints and runner for chcfg |
 | sizing/ | gm/ID tables of the kit's sg13_lv devices and their generator |
 | signoff/ | the sign-off configurations (the channel's, of kind models, and the drawn preamplifier's, of kind analog), the copied limits and the pending list |
 | tests/ | pytest cases, with the generated captures in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design failures, crossings, noise floor and plots |
+| doc/ | design review, design failures, crossings, noise floor, configuration logic and plots |
