@@ -22,5 +22,5 @@ export FASTROUTE_TCL = $(CHCFG_ROOT)/flow/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# decap cells placed by the filler break the kit's rules, so only plain fillers are used
+# fillers without the decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
