@@ -85,8 +85,8 @@ period after the release. The reset paths are not timed against SCLK.
 
 CAL_INJ is CAL AND a copy of cal_en that a latch takes only while CAL is low. A load that
 changes cal_en while CAL is high therefore neither starts nor cuts an injection, and the new
-value takes effect from the next strobe. A reset during a strobe clears the gate at once and
-ends the strobe, which injects the opposite charge of its falling edge. CAL itself is not
+value takes effect from the next strobe. A reset during a strobe clears the gate at once, so
+CAL_INJ falls early and the injector returns the opposite charge. CAL itself is not
 timed against SCLK.
 
 Verification
