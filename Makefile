@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/nepshaper.sim.channel/spec/channel/tt
 
-.PHONY: all channel plots gds layout-png crossings test pytest signoff pending gmid clean
+.PHONY: all channel plots gds model layout-png crossings test pytest signoff pending gmid clean
 
 all: channel
 
@@ -20,6 +20,13 @@ plots: channel
 gds:
 	$(PYTHON) layout/csa.py
 
+# verilog-a channel model
+model: build/model/nepshaper.osdi
+
+build/model/nepshaper.osdi: model/nepshaper.va
+	mkdir -p build/model
+	openvaf model/nepshaper.va -o $@
+
 layout-png: gds
 	$(PYTHON) layout/plot.py
 
@@ -34,7 +41,7 @@ crossings: gds
 
 test: pytest signoff pending
 
-signoff: gds
+signoff: gds model
 
 pytest:
 	$(PYTHON) -m pytest -q tests
