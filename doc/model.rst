@@ -12,8 +12,8 @@ blocks at the corner in question. OpenVAF gives wrong results with ``cross``, ``
 Equations
 ---------
 
-The input pin is a virtual ground of resistance ``rin`` (1 Ω), and its current ``i_in`` is the
-detector current. The preamplifier integrates it on Cf, and the reset returns it with a current
+The inner nodes carry signal voltages about zero, so X rests close to 0 V. The input pin is a
+virtual ground of resistance ``rin`` (1 Ω), and its current ``i_in`` is the detector current. The preamplifier integrates it on Cf, and the reset returns it with a current
 that saturates at Isat:
 
 .. math::

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from nepshaper.measure import MeasurementError
-from nepshaper.model import (Parameters, ac_columns, check_blocks, cumulative_charge, line_fit,
-                             output_impedance, pole_zero, preamplifier, reset_law)
+from nepshaper.model import (Parameters, ac_columns, check_blocks, copies_slope, cumulative_charge,
+                             line_fit, output_impedance, pole_zero, preamplifier, reset_law)
 from nepshaper.sim import SimulationError
 
 
@@ -114,6 +114,33 @@ def test_output_impedance_from_offset_while_x_recovers():
     x = outp + cumulative_charge(t, error / (zout * csig))
     table = {"time": t, "v(outp)": outp, "v(x)": x}
     assert output_impedance(table, start, csig) == pytest.approx(zout, rel=2e-2)
+
+
+def test_copies_slope_from_current_while_x_recovers():
+    start = 3e-6
+    t = np.arange(0, start + 9e-6, 5e-9)
+    after = t >= start
+    x = 0.757 - 0.05 * after * np.exp(-(t - start) / 0.5e-6)
+    outp = 0.74 - 0.077 * after
+    found = {"csig": 6.7e-12, "npz": 37.0, "isat": 517e-12, "vsat": 30e-3}
+    copies = (found["npz"] * found["isat"] * np.exp((x - 0.757) / 0.045)
+              * np.tanh((x - outp) / found["vsat"]))
+    table = {"time": t, "v(outp)": outp, "v(x)": x,
+             "i(vx)": found["csig"] * np.gradient(outp - x, t) - copies}
+    assert copies_slope(table, start, found) == pytest.approx(0.045, rel=1e-3)
+
+
+def test_copies_slope_rejects_rising_current():
+    start = 3e-6
+    t = np.arange(0, start + 9e-6, 5e-9)
+    x = 0.757 - 0.05 * (t >= start) * np.exp(-(t - start) / 0.5e-6)
+    outp = np.full_like(t, 0.66)
+    found = {"csig": 6.7e-12, "npz": 37.0, "isat": 517e-12, "vsat": 30e-3}
+    copies = found["npz"] * found["isat"] * np.exp(-(x - 0.757) / 0.045)
+    table = {"time": t, "v(outp)": outp, "v(x)": x,
+             "i(vx)": found["csig"] * np.gradient(outp - x, t) - copies}
+    with pytest.raises(MeasurementError):
+        copies_slope(table, start, found)
 
 
 # files
