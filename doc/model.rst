@@ -199,8 +199,28 @@ the drawn csa extracted and the other blocks as schematics, and from the same be
      - 0.472 µs
      - 0.478 µs
 
-With the fault planted, the same bench at tt on the extracted csa gave a transistor gain of
-8.511 mV/fC against a model gain of 9.848 mV/fC, an error of 15.7 %.
+With the fault planted in a copy of the project, the same bench on the extracted csa gave these
+figures. The model gains equal those of the clean runs, because the blocks alone are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor gain
+     - Model gain
+     - gain_error_pct
+   * - tt
+     - 8.511
+     - 9.848
+     - 15.7
+   * - ss_cold
+     - 7.783
+     - 9.000
+     - 15.6
+   * - ff_hot
+     - 9.325
+     - 10.768
+     - 15.5
 
 The model is built for the codes that the bench uses. At another gain code the trim array's
 split of Ctot changes, and at another TAU code the resistances and time constants change, so
