@@ -112,6 +112,7 @@ The project needs these tools, which CI does not install:
   `signoff/pending`, which CI prints.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, built with XSPICE and
   d_cosim's Icarus support (ivlng.so, ivlng.vpi and libvvp in its library folder).
+- OpenVAF (`openvaf`) for the Verilog-A channel model, which `make model` compiles.
 - Icarus Verilog 12 or later (iverilog, vvp) for the configuration logic's benches; `.ci/run` installs the apt package `iverilog` where it is missing.
 - The OpenROAD flow scripts under `$FLOW_HOME`, with Yosys (read_slang built in), OpenROAD and
   KLayout, for the configuration logic's flow.
