@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/nepshaper.sim.channel/spec/channel/tt
 
-.PHONY: all channel plots gds layout-png crossings test pytest signoff pending gmid clean
+.PHONY: all channel plots gds layout-png crossings datasheet-runs datasheet-plots datasheet-table test pytest signoff pending gmid clean
 
 all: channel
 
@@ -31,6 +31,31 @@ crossings: gds
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 -j 8 --out build/crossings 2>&1 | tee build/crossings.log
+
+# record runs of the datasheet curves, outside CI, each named BENCH.CORNER.NETLIST
+DATASHEET := benches/datasheet.toml
+DATASHEET_RUNS := pulses.tt.schematic pulses.tt.extracted enc_cdet.tt.schematic enc_cdet.tt.extracted \
+	drift.tt.extracted linearity.tt.extracted linearity.ss_cold.extracted linearity.ff_hot.extracted \
+	noise.ff_hot.extracted
+VALUES ?= build/signoff/nepshaper/spec/values.csv
+# a few curves alone, for example CURVES=mismatch after a new sign-off run
+CURVES ?=
+
+datasheet-runs: gds $(DATASHEET_RUNS:%=build/datasheet/%/done)
+
+build/datasheet/%/done:
+	mkdir -p build/datasheet
+	$(SIGNOFF) sim $(DATASHEET) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
+		$(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic) --out build/datasheet/$* \
+		> build/datasheet/$*.log 2>&1
+	touch $@
+
+datasheet-plots:
+	$(PYTHON) doc/diagram.py
+	$(PYTHON) doc/curves.py build/datasheet $(VALUES) $(CURVES)
+
+datasheet-table:
+	$(PYTHON) doc/characteristics.py $(VALUES) doc/characteristics.rst
 
 test: pytest signoff pending
 

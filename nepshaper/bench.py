@@ -155,6 +155,8 @@ def bench_linearity(corner, args):
         amplitudes.append(measure.peak(capture, window_s=20e-6).amplitude_v)
         lowest.append(float(np.min(table[OUTP])))
     line = measure.linearity(LINEARITY_FC, amplitudes)
+    np.savetxt(corner.workdir / "linearity.txt", np.column_stack([LINEARITY_FC, np.array(amplitudes) * 1e3]),
+               header="charge_fc peak_mv", comments="")
     report("outp_min_v", min(lowest), 4)
     report("gain_mv_fc", line.gain_mv_fc)
     report("offset_mv", line.offset_mv, 3)

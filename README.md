@@ -21,6 +21,8 @@ and OUT moves down from its baseline of 0.7 VDD.
  IBIAS --[bias]--> mirrors, VREF1 (replica of the input device), VBASE, VREF2
 ```
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 Every figure below comes from the sign-off run `signoff run signoff/nepshaper.toml` that
