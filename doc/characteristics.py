@@ -43,7 +43,6 @@ SAME_FIGURE = {"enc_stretch": "enc", "gain_trimmed_stretch": "gain_trimmed",
                "function_typical": "gain_pretrim", "function_corners": "gain_pretrim"}
 
 UNITS = {"us": "µs", "deg": "°", "": "", "e": "e rms"}
-NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted csa"}
 
 
 def spec_rows(path):
@@ -126,10 +125,9 @@ def table(values_path):
             if target == name and other in rows:
                 limits += limit(rows[other])
         parameter, condition = WORDS.get(name, (row.get("about", name), ""))
-        if name == "model_gain" or row.get("figure", "").startswith("model."):
-            source = "model"
-        else:
-            source = ", ".join(sorted({NETLISTS.get(netlist, netlist) for *_, netlist in entries}))
+        # the values file marks a row "schematic" whenever its bench holds any cell without a
+        # layout, which every bench of the channel does, so it cannot tell an extracted csa
+        source = "model" if row.get("figure", "").startswith("model.") else "extracted csa"
         unit = entries[0][2]
         lines.append([parameter, condition, "" if single else number(min(numbers)), typical_text,
                       "" if single else number(max(numbers)), UNITS.get(unit, unit),
