@@ -298,3 +298,16 @@ The margin is still short at ss_cold and ss_bcs (xmp3, 47.5 mV) and at ss_hot_wc
 bcs passives, outside the listed crossings, xmn1 has 48.9 mV at rest and xmc1 49.9 mV at full
 scale. The open-loop gain after attempt 3 is 5,391 at tt, 4,936 at ss_cold and 4,538 at
 ff_hot (csa_swing, extracted), so that budget stays open as described above.
+
+Gain code at the end of its range at ss_cold
+--------------------------------------------
+
+With the drawn preamplifier extracted, the chain's gain before trim is about 3 % below the
+schematic's (9.82 against 10.07 mV/fC at tt, channel bench), so the trim picks gain code 9 at
+tt, 15 at ss_cold and 4 at ff_hot (trim bench, CI run of commit dfe15c2). At ss_cold no code
+is left to spare. R2 cut by 4 % (6.25 kΩ at TAU code 3) moved the picks to 7, 12 and 2 and kept
+the output stage's loop gain at 52.8 at ss_hot_wcs, but raised the ENC at ff_hot from 296.5 to
+298.9 e (noise bench, extracted csa), because a lower code leaves less of Csig between OUTP
+and X, so stage 1's noise is referred to a smaller charge gain. The change was not kept. A
+larger fixed part of Csig in the drawn preamplifier would raise the gain ahead of stage 1
+instead, and is the next attempt.
