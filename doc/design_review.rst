@@ -262,7 +262,7 @@ RV4).
        current, and past 30 mV at about one sigma of the reset's and the follower's
        combined offset (3.3 mV).
      - Isat stays at 1.8 times the DC current, because 2.0 times gave 300.8 e at ff_hot before the noise rework, and the follower's pair stays 1/4 µm. The shortfall against twice the DC current is listed in ``signoff/pending``.
-     - Row ``reset_drop_mismatch``: the dc bench under 16 mismatch samples at ff, 85 °C, 1.08 V, at most 30 mV in every sample. With the drawn preamplifier extracted, 22.4 mV matched and 21.3 to 28.95 mV over the samples (sigma 2.4 mV), run on the working tree of commit 91b3b68 outside CI (``signoff sim benches/crossings.toml dc --corner ff_hot_low --samples 16``).
+     - Row ``reset_drop_mismatch``: the dc bench under 16 mismatch samples at ff, 85 °C, 1.08 V, at most 30 mV in every sample. With the drawn preamplifier extracted, 18.6 to 26.9 mV over the samples in the CI run of commit bb1e2df, and 22.4 mV matched with 21.3 to 28.95 mV over 16 samples (sigma 2.4 mV) in a run outside CI on the preamplifier of commit 91b3b68, before its load was changed (``signoff sim benches/crossings.toml dc --corner ff_hot_low --samples 16``).
    * - RW3
      - minor
      - The output stage's loop gain at 325 kHz with the TAU code that the trim picks at

@@ -25,44 +25,51 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/nepshaper.toml` that
-`.ci/run` made on a clean clone of commit 0472822, with the drawn preamplifier extracted and
-the shaper, trim array, bias block and injector as schematics. Its tables are left in
-build/signoff/nepshaper/spec/table.md and values.csv. The run ends in `SIGNOFF OPEN`,
-because the Verilog-A model, the configuration logic and its flow are not built yet; they
-stand in `signoff/pending` with the figures that the corner work left open. The drawn
-preamplifier's own configuration, `signoff/csa.toml`, ends in `SIGNOFF PASS`.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of
+commit bb1e2df, with the drawn preamplifier extracted and the shaper, trim array, bias block
+and injector as schematics; the model row compares the Verilog-A model with that channel.
+The tables are left in build/signoff/nepshaper/spec/table.md and values.csv. Every row of the
+channel's configuration `signoff/nepshaper.toml` is met. The drawn preamplifier's own
+configuration, `signoff/csa.toml`, passes DRC, LVS, its phase margin and its planted fault,
+and ends in `SIGNOFF OPEN` because its cascode margin row misses at ss_cold. That row and the
+other open budgets stand in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 257.9 e | 235.3 e | 294.3 e |
-| gain after trim | 10 mV/fC ± 3 % | 10.03 | 9.96 | 10.04 |
-| gain before trim, middle codes | 8 to 12 mV/fC | 9.91 | 9.07 | 10.83 |
-| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.042 to 1.050 | 1.049 to 1.059 | 1.006 to 1.014 |
+| ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 259.3 e | 235.9 e | 296.5 e |
+| gain after trim | 10 mV/fC ± 3 % | 9.95 | 10.04 | 9.95 |
+| gain before trim, middle codes | 8 to 12 mV/fC | 9.79 | 8.97 | 10.70 |
+| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.033 to 1.043 | 1.039 to 1.049 | 0.998 to 1.008 |
 | integral nonlinearity, 0 to 50 fC | ≤ 1 % | 0.12 % | 0.20 % | 0.10 % |
-| undershoot at 50 fC | ≤ 2 % | 0.03 % | 0.14 % | 0.00 % |
-| undershoot at 50 fC, 16 mismatch samples | ≤ 2 % | 0.11 % | | |
-| undershoot at 2 fC | ≤ 2 % | 0.06 % | 0.65 % | 0.00 % |
-| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.45 % | | |
-| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 76.4° | 76.6° | 78.1° |
-| first-stage phase margin | ≥ 45° | 58.2° | 62.0° | 54.0° |
-| output-stage phase margin, 2 pF | ≥ 45° | 55.6° | 57.3° | 54.4° |
-| first-stage loop gain at 325 kHz | ≥ 50 | 67.7 | 77.0 | 54.7 |
-| output-stage loop gain at 325 kHz | ≥ 50 | 55.8 | 53.6 | 58.1 |
-| supply power, idle | ≤ 1.5 mW | 0.994 mW | | |
-| start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 285 µs | 453 µs | 447 µs |
-| drop across the reset, idle | ≤ 30 mV | 10.5 mV | 7.2 mV | 9.2 mV |
-| OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 21.1 mV | 17.7 mV | 26.1 mV |
-| first-stage headroom at 50 fC | ≥ 150 mV | 290 mV | 359 mV | 207 mV |
-| smallest Vds − Vdsat in the shaper stages, 50 fC | ≥ 50 mV | 135.5 mV | 117.8 mV | 53.0 mV |
-| test pulse after a short CAL | ≤ 0.5 % | 0.014 % | 0.007 % | 0.009 % |
+| undershoot at 50 fC | ≤ 2 % | 0.03 % | 0.16 % | 0.00 % |
+| undershoot at 50 fC, 16 mismatch samples | ≤ 2 % | 0.17 % | | |
+| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 77.1° | 77.2° | 79.6° |
+| first-stage phase margin | ≥ 45° | 58.2° | 62.1° | 54.1° |
+| output-stage phase margin, 2 pF | ≥ 45° | 55.7° | 57.6° | 54.0° |
+| supply power, idle | ≤ 1.5 mW | 1.057 mW | | |
+| start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 291 µs | 438 µs | 468 µs |
+| model gain against the transistors, 20 fC | ≤ 2 % | 0.77 % | 0.49 % | 0.87 % |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
+| chcfg routed: worst slack, violations | ≥ 0 ns, 0 | 0.083 ns, 0 | | |
+| undershoot at 2 fC | ≤ 2 % | 0.00 % | 0.75 % | 0.00 % |
+| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.65 % | | |
+| first-stage loop gain at 325 kHz | ≥ 50 | 67.9 | 77.1 | 54.9 |
+| output-stage loop gain at 325 kHz | ≥ 50 | 70.2 | 72.1 | 68.0 |
+| drop across the reset, idle | ≤ 30 mV | 10.4 mV | 7.0 mV | 9.1 mV |
+| drop across the reset at 1.08 V, 16 mismatch samples | ≤ 30 mV | | | 18.6 to 26.9 mV |
+| OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 24.1 mV | 20.1 mV | 30.0 mV |
+| first-stage headroom at 50 fC | ≥ 150 mV | 291 mV | 358 mV | 208 mV |
+| smallest Vds − Vdsat in the shaper stages, 50 fC | ≥ 50 mV | 137.0 mV | 111.1 mV | 53.0 mV |
+| smallest Vds − Vdsat of the preamplifier's folded cascode, 50 fC | ≥ 50 mV | 55.6 mV | 47.5 mV | 51.6 mV |
+| test pulse after a short CAL | ≤ 0.5 % | 0.020 % | 0.012 % | 0.015 % |
 
-The rows from the 2 fC undershoot down are rows of the project's own that carry findings of
-the design review in doc/design_review.rst. The ENC shares at ff_hot on the schematic are
-264 e for the preamplifier, 110 e for stage 1, 73 e for stage 2 and 44 e for the bias block,
-and doc/noise.rst gives the floor that the front end sets. The crossings of the ranges were
-run once outside CI on the schematic (doc/crossings.rst); the cases that miss there are
-listed in `signoff/pending`. CI took 1838 s on 8 cores.
+The logic and flow rows sit at one corner, because the RTL and the kit's own Liberty corners
+carry them. The rows from the 2 fC undershoot down are rows of the project's own that carry
+findings of the design review (Design review); the cascode margin belongs to the
+preamplifier's configuration and misses at ss_cold. The noise shares and the floor that the
+front end sets are in the note "Noise floor". Every row was also run once outside CI at seven
+crossings of the supply, temperature and passive ranges, with the extracted preamplifier, and
+is met there (note "Crossings"). CI took 2014 s on 8 cores, over its 30-minute aim (see `signoff/pending`).
 
 ![Output pulse](doc/channel_pulse.png)
 
@@ -127,8 +134,10 @@ The project needs these tools, which CI does not install:
 make          # channel bench at tt: prints the gain and writes build/channel_pulse.png
 make gds      # draws the preamplifier into build/gds/csa.gds
 make test     # pytest, the drawing, signoff run on each configuration in signoff/, and the pending list
+make model    # compiles the Verilog-A channel model into build/model/nepshaper.osdi
 make crossings   # shortest bench of each row at the crossings of the ranges, outside CI
 make layout-png  # rewrites doc/csa_layout.png
+make datasheet-runs datasheet-plots datasheet-table   # the datasheet's record runs, curves and table, outside CI
 ```
 
 `.ci/run` installs the Python packages and runs `make test`.
@@ -138,12 +147,13 @@ make layout-png  # rewrites doc/csa_layout.png
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: csa, trimcap, stage1, stage2, bias, injector, and the parents chan and nepshaper |
-| benches/ | the shared bench fixture, the power deck, the preamplifier's loop deck and the crossing configuration |
+| benches/ | the shared bench fixture, the power deck, the preamplifier's loop and swing decks, and the crossing and datasheet configurations |
 | layout/ | the drawing script of the preamplifier and its picture |
-| nepshaper/ | command benches, ngspice runs, measurements and the trim procedure |
+| nepshaper/ | command benches, ngspice runs, measurements, the trim procedure, the model bench and the datasheet's record runs |
+| model/ | the Verilog-A channel model |
 | logic/ | the configuration logic chcfg, its testbench, reset test and d_cosim wrapper, and their runner |
 | flow/ | the OpenROAD flow settings, constraints and runner for chcfg |
 | sizing/ | gm/ID tables of the kit's sg13_lv devices and their generator |
 | signoff/ | the sign-off configurations (the channel's, of kind models, and the drawn preamplifier's, of kind analog), the copied limits and the pending list |
 | tests/ | pytest cases, with the generated captures in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design failures, crossings, noise floor, configuration logic and plots |
+| doc/ | datasheet with its generated characteristics table, design review, design failures, crossings, noise floor, configuration logic, channel model, plots and their scripts |
