@@ -256,19 +256,24 @@ BENCHES = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nepshaper.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run(benches, prog, argv=None):
+    """Run one named bench at the corner that signoff sets, exit status 1 on a failed run."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--code", default=os.environ.get("SIGNOFF_CODE"))
     parser.add_argument("--cdet", default=os.environ.get("SIGNOFF_CDET"))
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        BENCHES[args.bench](corner, args)
+        benches[args.bench](corner, args)
     except (SimulationError, MeasurementError, TrimError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run(BENCHES, "python3 -m nepshaper.bench", argv)
 
 
 if __name__ == "__main__":

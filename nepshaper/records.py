@@ -1,16 +1,13 @@
 """Record benches of the datasheet curves, run outside CI at one corner."""
 
-import argparse
 import sys
 
 import numpy as np
 
 from nepshaper import measure
-from nepshaper.bench import ELECTRON_FC, GAIN_CHARGE_FC, gain_at, report, trimmed
+from nepshaper.bench import ELECTRON_FC, GAIN_CHARGE_FC, gain_at, report, run, trimmed
 from nepshaper.channel import Channel
-from nepshaper.measure import MeasurementError
-from nepshaper.sim import Corner, SimulationError
-from nepshaper.trim import GAIN_CODES, GAIN_START, TAU_CODES, TAU_START, TrimError
+from nepshaper.trim import GAIN_CODES, GAIN_START, TAU_CODES, TAU_START
 
 TEMPERATURES_C = (-20.0, 27.0, 85.0)
 SUPPLIES_V = (1.08, 1.2, 1.32)
@@ -85,16 +82,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nepshaper.records")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    args = parser.parse_args(argv)
-    try:
-        corner = Corner.from_environment()
-        BENCHES[args.bench](corner, args)
-    except (SimulationError, MeasurementError, TrimError) as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(BENCHES, "python3 -m nepshaper.records", argv)
 
 
 if __name__ == "__main__":
