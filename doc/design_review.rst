@@ -110,7 +110,7 @@ fix and with the bench or run that covers it. Rows of the project's own sign-off
      - minor
      - The CI budget counted too few runs.
      - About 470 runs in the budget.
-     - ``.ci/run`` prints its own time: 1838 s on a clean clone of commit 0472822, on 8 cores, with the drawn preamplifier's checks and the planted faults.
+     - ``.ci/run`` prints its own time: 2014 s on a clean clone of commit bb1e2df, on 8 cores, with the drawn preamplifier's checks, the model, logic and flow benches and the four planted faults, over the 30-minute aim. The pulse bench takes about 8,200 of 13,300 CPU-seconds, and the case is listed in ``signoff/pending``.
    * - R1
      - serious
      - Stray capacitance on the CMON pin enters an absolute measurement of the monitor, so
