@@ -225,11 +225,15 @@ def bench_startup(corner, args):
 
 
 def bench_dc(corner, args):
-    """Reset drop and replica level at the corner, and the output baseline over the supply."""
+    """Reset drop and replica level at the corner."""
     operating = Channel(corner).operating_point(extra={"IN": "v(IN)", "RESET": RESET})
     report("in_outp_mv", (operating["IN"] - operating["OUTP"]) * 1e3, 4)
     report("in_vref1_mv", (operating["IN"] - operating["VREF1"]) * 1e3, 4)
     report("reset_current_na", abs(operating["RESET"]) * 1e9, 4)
+
+
+def bench_baseline(corner, args):
+    """The output baseline over the supply, at the corner's process and temperature."""
     errors = {}
     for vdd in SUPPLIES_V:
         label = f"{vdd:.2f}v".replace(".", "p")
@@ -252,6 +256,7 @@ BENCHES = {
     "sh2_loop": loop_bench("sh2"),
     "startup": bench_startup,
     "dc": bench_dc,
+    "baseline": bench_baseline,
     "cal_width": bench_cal_width,
 }
 

@@ -5,8 +5,8 @@ import re
 
 import numpy as np
 
-from nepshaper.sim import (BOLTZMANN, ELECTRON, ROOT, Run, Setup, SimulationError, charge_pulses,
-                           logic_edges, pwl)
+from nepshaper.sim import (BOLTZMANN, ELECTRON, ROOT, Run, Seed, SimulationError, Setup,
+                           charge_pulses, logic_edges, pwl)
 
 TOP = ("xdut IN OUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TAU0 TAU1 TAU2 CAL VCALH VCALL CMON VDD 0 "
        "nepshaper")
@@ -74,13 +74,26 @@ def device_noise(log, generators=False):
 
 
 class Channel:
-    """The channel at one corner, seen through its pins as a production tester would."""
+    """The channel at one corner, seen through its pins as a production tester would.
+
+    The captures and the noise run of one bench share one seed of the operating point (see
+    Seed); the start-up run, whose supply starts at zero, and the operating-point runs of the
+    dc bench solve from a cold start.
+    """
+
+    # the gain code's switches put the trim capacitors' plates at OUTP's level or at ground
+    seed = Seed(skip=("xdut.xchan.xtrim.",))
 
     cmon_current_a = 2e-6
     cal_step_v = 0.2
-    settle_s = 3e-6
+    # the capture starts from the operating point, so 1 us before the charge only gives the
+    # baseline its samples; the channel bench gives chcfg 3 us to load its codes first
+    settle_s = 1e-6
+    load_s = 3e-6
     cal_wait_s = 20e-6
-    record_s = 12e-6
+    # the figures read from a capture (amplitude and peaking time) lie in its first 1.3 us;
+    # at 6 us a trim capture at tt, TAU 3, has fallen to 0.2 % of its peak
+    record_s = 6e-6
 
     def __init__(self, corner, cdet=5e-12, prefix=""):
         self.corner = corner
@@ -92,14 +105,18 @@ class Channel:
         self.runs += 1
         return Run(self.corner, f"{self.prefix}{name}_{self.runs:02d}")
 
-    def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9, fixture=FIXTURE):
+    def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9, fixture=FIXTURE,
+                  seeded=True):
         run = self._run(name)
+        seed = self.seed if seeded else None
         text = run.deck("\n".join([TOP, fixture, body, TRANSIENT]),
                         f"save {' '.join(probes)}\n"
                         f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
                         f"wrdata {name}.txt {' '.join(probes)}",
-                        setup.params(self.corner), f"{name} at {self.corner.name}")
-        run.simulate(text)
+                        setup.params(self.corner), f"{name} at {self.corner.name}", seed)
+        log = run.simulate(text)
+        if seed is not None:
+            seed.take(log, self.corner.vdd)
         return run.table(f"{name}.txt")
 
     def ramp_cmon(self, select):
@@ -142,13 +159,13 @@ class Channel:
         return Capture(table["time"], table["v(OUT)"], start), table
 
     def detector_then_injection(self, charge, delay, tau_code, gain_code):
-        """OUT after a detector charge at settle_s and a test injection delay later. chcfg,
+        """OUT after a detector charge at load_s and a test injection delay later. chcfg,
         under d_cosim, takes both codes and cal_en over its serial port before the charge,
         and gates the tester's strobe."""
         from nepshaper import logic
         from nepshaper.measure import Capture, MeasurementError
 
-        start = self.settle_s
+        start = self.load_s
         run = self._run("channel")
         image = logic.compile_image(run.folder)
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet,
@@ -163,8 +180,9 @@ class Channel:
         text = run.deck(body, f"save {' '.join(probes)}\n"
                         f"tran 5e-09 {start + delay + self.record_s:.6g} 0 1e-07\n"
                         f"wrdata channel.txt {' '.join(probes)}",
-                        setup.params(self.corner), f"channel with chcfg at {self.corner.name}")
-        run.simulate(text)
+                        setup.params(self.corner), f"channel with chcfg at {self.corner.name}",
+                        self.seed)
+        self.seed.take(run.simulate(text), self.corner.vdd)
         table = run.table("channel.txt")
         wrong = logic.code_errors(table, start, self.corner.vdd, gain_code, tau_code)
         if wrong:
@@ -203,7 +221,8 @@ class Channel:
                          fixture)
         body = "\n".join([cal_static(0), CMON_STRAY, detector_line([(pulse_at, charge)])])
         table = self.transient("startup", setup, body, pulse_at + self.record_s,
-                               list(INNER.values()), step=20e-9, maxstep=500e-9, fixture=fixture)
+                               list(INNER.values()), step=20e-9, maxstep=500e-9, fixture=fixture,
+                               seeded=False)
         time = table["time"]
         before = time < pulse_at
         nets = {net: Capture(time[before], table[probe][before], begin) for net, probe in INNER.items()}
@@ -219,8 +238,10 @@ class Channel:
         # a summary interval past the last point makes ngspice keep each device's total
         control = (f"noise v(OUT) iq dec 20 {low:g} {high:g} 100000\n"
                    "setplot noise2\nprint all")
-        text = run.deck(body, control, setup.params(self.corner), f"noise at {self.corner.name}")
+        text = run.deck(body, control, setup.params(self.corner), f"noise at {self.corner.name}",
+                        self.seed)
         log = run.simulate(text)
+        self.seed.take(log, self.corner.vdd)
         from nepshaper.sim import parse_prints
 
         values = parse_prints(log)
@@ -238,11 +259,16 @@ OPENED = {"csa": ("IN", "fb"), "sh1": ("inm1", "sum1"), "sh2": ("inm2", "sum2")}
 PINS = ["IN", "FB", "SUM1", "INM1", "SUM2", "INM2"]
 
 
+# the loop decks instantiate chan itself, so their nets have a seed of their own
+LOOP_SEED = Seed(skip=("xdut.xtrim.",))
+
+
 def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
     """Return ratio of one loop of chan, opened at its pin pair.
 
     The loop is probed by voltage and by current injection at the same point and the two are
-    combined, so the loading of either side of the break needs no model.
+    combined, so the loading of either side of the break needs no model. Each ac sweep
+    solves its own operating point, from the bench's seed (see Seed).
     """
     amplifier, network = OPENED[loop]
     nodes = " ".join(LOOPS[loop][pin] for pin in PINS)
@@ -261,8 +287,8 @@ def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
         "let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)",
         "let loop_re = real(loop)", "let loop_im = imag(loop)",
         "wrdata loop.txt loop_re loop_im"])
-    text = run.deck(body, control, setup.params(corner), f"{loop} loop at {corner.name}")
-    run.simulate(text)
+    text = run.deck(body, control, setup.params(corner), f"{loop} loop at {corner.name}", LOOP_SEED)
+    LOOP_SEED.take(run.simulate(text), corner.vdd)
     table = run.table("loop.txt")
     frequency = table[next(iter(table))]
     return frequency, table["loop_re"] + 1j * table["loop_im"]

@@ -18,6 +18,7 @@ GRID_S = np.arange(0.0, 12e-6, 10e-9)
 def bench_pulses(corner, args):
     """OUT after 20 fC at each gain code with TAU 3, and at each TAU code with gain code 8."""
     channel = Channel(corner)
+    channel.record_s = GRID_S[-1] + 0.1e-6
     settings = [(TAU_START, code) for code in GAIN_CODES]
     settings += [(code, GAIN_START) for code in TAU_CODES if code != TAU_START]
     columns = {}

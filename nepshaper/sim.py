@@ -135,13 +135,16 @@ class Run:
         init = find_spiceinit(corner.workdir)
         shutil.copy(init, self.folder / ".spiceinit")
 
-    def deck(self, body, control, params, title):
+    def deck(self, body, control, params, title, seed=None):
         lines = [f"* {title}", f".include {self.corner.header}", f".include {self.corner.netlist}"]
         lines += [f".include {ROOT / parent}" for parent in PARENTS]
         lines += [f".param {key}={value:.9g}" for key, value in params.items()]
         # a 1 tohm shunt on every node keeps the first matrix regular; without it the
         # operating point failed at ss_cold on inner nodes of the stage 1 resistors
         lines += [".option rshunt=1e12"]
+        if seed is not None:
+            lines += seed.nodesets()
+            control = seed.control() + control
         lines += [body.strip(), ".control", "set num_threads=1", "set wr_singlescale",
                   "set wr_vecnames", "option numdgt=9", control.strip(), ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -169,6 +172,49 @@ class Run:
 
     def table(self, filename):
         return read_wrdata(self.folder / filename)
+
+
+class Seed:
+    """Node voltages of the first operating point that a bench solves, handed to its later
+    decks as .nodeset lines.
+
+    From a cold start the kit's MOS models need dynamic gmin stepping, about 1,500 Newton
+    iterations and half of a pulse capture's time; from a seed the operating point takes a
+    few. ngspice holds the nodesets only for its first iterations and then solves the
+    circuit freely, so a seeded deck reaches the same operating point: a trim capture at tt
+    read the same to 0.4 uV in 195 mV. A seed from another supply or temperature is still
+    a start near the answer, and where Newton fails from it, ngspice falls back to gmin
+    stepping as before. Only nets inside the channel (under the instance prefix) are kept,
+    so that the seed fits every deck with that instance. Nets that follow the codes are
+    left to Newton, which settles them from zero at once: the code inverters' outputs and
+    the nets behind off switches, which sit at a rail, and the nets under the prefixes in
+    skip. Seeded at another code's levels, such nets sent the operating point back to gmin
+    stepping (trim bench at tt, four of seven captures before the rail nets were left out,
+    and a code-4 capture before the gain switches' plates were).
+    """
+
+    def __init__(self, prefix="xdut.", skip=()):
+        self.prefix = prefix
+        self.skip = tuple(skip)
+        self.values = {}
+
+    def control(self):
+        """Commands that solve and print the operating point first, while none is held."""
+        return "" if self.values else "op\nprint all\n"
+
+    def nodesets(self):
+        return [f".nodeset v({name})={value:.9g}" for name, value in sorted(self.values.items())]
+
+    def take(self, log, vdd, rail=0.05):
+        """Keep the nets that the first deck printed, but those within rail (V) of 0 or
+        vdd; later decks' logs change nothing."""
+        if self.values:
+            return
+        self.values = {name: value for name, value in parse_prints(log).items()
+                       if name.startswith(self.prefix) and not name.startswith(self.skip)
+                       and re.fullmatch(r"[\w.]+", name) and rail < value < vdd - rail}
+        if not self.values:
+            raise SimulationError(f"seed: no operating point of {self.prefix}* in the log")
 
 
 def find_spiceinit(start):
