@@ -308,6 +308,14 @@ tt, 15 at ss_cold and 4 at ff_hot (trim bench, CI run of commit dfe15c2). At ss_
 is left to spare. R2 cut by 4 % (6.25 kΩ at TAU code 3) moved the picks to 7, 12 and 2 and kept
 the output stage's loop gain at 52.8 at ss_hot_wcs, but raised the ENC at ff_hot from 296.5 to
 298.9 e (noise bench, extracted csa), because a lower code leaves less of Csig between OUTP
-and X, so stage 1's noise is referred to a smaller charge gain. The change was not kept. A
-larger fixed part of Csig in the drawn preamplifier would raise the gain ahead of stage 1
-instead, and is the next attempt.
+and X, so stage 1's noise is referred to a smaller charge gain. The change was not kept.
+
+The fix raises the gain ahead of stage 1 instead. One of the trim array's fixed units that
+held X to ground now sits between X and OUTP (``xcf1`` in the trimcap block), so every code
+gives about 2 % more gain while Ctot at X stays 10 pF. The trim bench (extracted csa, on
+commit 59cc05b with this change) then picks gain code 8 at tt, 14 at ss_cold and 3 at ff_hot, and 14 at
+tt_capwcs and 3 at tt_capbcs, the two ends of the crossings' pre-trim gain (9.11 and
+10.99 mV/fC). Code 15 is left to spare at the top and codes 0 to 2 at the bottom. The ENC at
+ff_hot stays 296.5 e (noise bench, extracted csa), because the trimmed Csig between OUTP and X
+is the same as before, and the peaking time at code 15 is 1.008 µs at ff_hot and 1.050 µs at
+ss_cold (pulse bench).
