@@ -240,10 +240,10 @@ reset's feedback is shared with the conductance at IN.
 At rest the reset and the 32 copies carry the input's gate current in weak inversion with 7 to
 26 mV across them, where each conducts about 1.2 I/Ut. The copies alone load OUTP with about as
 much conductance as the cascode and the load together, so the gain is bounded by gm1/(33 g)
-and the budget is missed at every corner. A wider input device raises its gate current, and so
-g, in proportion to gm1, and a lower Isat would raise the drop at ff, 85 °C, 1.08 V past 30 mV,
-so only more current at the input device's density, with its sink and the VREF1 replica, can
-raise the bound.
+and the budget is missed at every corner. A wider input device raises its gate current, and
+so g, in proportion to gm1, and a lower Isat would raise the drop at ff, 85 °C, 1.08 V past
+30 mV. More current at the input device's density does not raise the bound either (attempts
+below).
 
 The figures below are from the committed design before the attempts (csa_swing and a copy
 of it that prints the devices' conductances, schematic). The conductance of the cascode and the
@@ -297,7 +297,61 @@ The margin is still short at ss_cold and ss_bcs (xmp3, 47.5 mV) and at ss_hot_wc
 49.3 mV). On the NMOS side the fold node sits at 6/17 of VREF1, so at ss, 85 °C, 1.08 V with
 bcs passives, outside the listed crossings, xmn1 has 48.9 mV at rest and xmc1 49.9 mV at full
 scale. The open-loop gain after attempt 3 is 5,391 at tt, 4,936 at ss_cold and 4,538 at
-ff_hot (csa_swing, extracted), so that budget stays open as described above.
+ff_hot (csa_swing, extracted), so that budget stays open.
+
+Open-loop gain attempts
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These attempts start from the committed design and ran on the schematic. The table gives
+open_loop_gain from csa_swing, with ff_hot_low from a copy of signoff/csa.toml that adds the
+crossings. The split of the load at OUTP comes from a copy of csa_swing with zero-volt sources
+in series with the reset and the copies, read at 1 Hz.
+
+==========================  ======  =======  ======  ==========
+Design                      tt      ss_cold  ff_hot  ff_hot_low
+==========================  ======  =======  ======  ==========
+committed                   5,657   5,095    4,375   5,931
+1, Isat 9 % lower           6,216   5,539    4,705   6,513
+2, input device 1.56 times  5,934   5,341    4,689   6,273
+3, xmc1 400/2 µm            6,204   5,638    4,636   6,770
+==========================  ======  =======  ======  ==========
+
+In weak inversion the conductance that the reset or a copy presents at OUTP depends only on
+its gate voltage against OUTP. It equals (Isat − I)/Ut, where Isat is the replica's current
+and I the DC current at IN, so neither the size nor the number of the devices can lower it
+while the pole-zero ratio holds. With the reset, the copies and the replica all 10 µm long,
+the copies loaded OUTP with 401 nS in place of 411 nS at tt. Isat is set by xmrp for
+ff_hot_low, where I is largest (0.29 nA, of which 0.22 nA is the input device's gate current
+and 0.1 nA the detector's leakage). At 1.32 V the input device's tunnelling to its drain
+cancels most of its tunnelling from the channel, so I falls to 0.12 nA at ff_hot. Isat is then
+about five times I, and the copies load OUTP with 471 nS although the drop is only 7 mV.
+
+1. Isat 9 % lower, with xmrp 12 µm wide in place of 13.2 µm. The copies' conductance fell to
+   356 nS at tt and 421 nS at ff_hot, and the ENC at ff_hot from 300.7 to 298.3 e (noise
+   bench), because the reset's shot noise falls with Isat. The reset drop was 13.8, 8.9 and
+   8.3 mV at tt, ss_cold and ff_hot, but 30.7 mV at ff_hot_low, where the committed design has
+   26.7 mV (dc bench). Not kept.
+2. The input device 1.56 times as wide at its density (two halves of 280 µm in 14 fingers),
+   xmn1 528 µm wide for about 330 µA, and xmrp 18 µm wide, which holds the drop at ff_hot_low at
+   24.7 mV (csa_swing). The VREF1 replica needs no change, because the density is the same.
+   gm1 rose 1.53 times, but Isat had to follow the gate current at ff_hot_low, so the copies'
+   conductance rose 1.44 times. The cascode's conductance rose 1.5 times too, because most of
+   it comes from the NMOS side, whose impedance at F falls with the wider sink and input
+   device. The ENC at ff_hot was 303.1 e (noise bench) and the power 1.185 mW at tt (power
+   bench). The cascode margin at ff_hot fell from 49.7 to 46.6 mV (xmp4, csa_swing), because
+   OUTP rested 3 mV higher. Not kept.
+3. A longer cascode xmc1, 400/2 µm in place of 200/0.5 µm, to stiffen the NMOS side. The
+   phase margin stayed at 64.0° or more (csa_loop at tt, ss_cold and ff_hot). At ss_hot_wcs,
+   however, xmn1's margin through 50 fC fell from 50.3 to 39.2 mV (csa_swing), because F
+   dipped 23 mV in place of 11 mV when the charge arrived, while the boost moved the larger
+   gate. At 400/1 µm and 200/1 µm the margin there was 44.8 and 46.2 mV and the gain at tt
+   5,981 and 5,924. Not kept.
+
+Scaled at its density with Isat following, the gain approaches about 5,400 at ff_hot and 7,100
+at ff_hot_low however large the input current, and within 1.5 mW (about 0.25 mW for each
+further 200 µA) it reaches about 5,000 at ff_hot. A reset bias that holds the drop near 25 mV
+at every corner would reach 10,000 at ff_hot with about 1.8 times the input current (1.25 mW at
+tt), but ff_hot_low would still need an NMOS side of the cascode about three times stiffer.
 
 Gain code at the end of its range at ss_cold
 --------------------------------------------
