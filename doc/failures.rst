@@ -62,6 +62,23 @@ only by the transient start, after a singular matrix on inner nodes of the stage
 Every deck now puts 1 TΩ from each node to ground (``.option rshunt``), and the operating
 point converges by gmin stepping.
 
+Unstarted preamplifier taken as the operating point
+---------------------------------------------------
+
+With the preamplifier as a schematic at ss_cold, the model bench's transistor capture gave
+no pulse. Its operating point had IN at 0.25 to 0.29 V, the fold node F at VDD, the folding
+sink's gate at 0.07 V and the boost output vcn at 0 V. Dynamic gmin, true gmin and source
+stepping had all failed there, and ngspice had then taken the end of its 10 µs transient start
+as the operating point, a snapshot of a preamplifier that had not started. A transient run
+from that state (its node voltages as nodesets, 100 µs) starts the preamplifier: IN rises
+from 0.25 to 0.47 V while F begins to leave VDD, as after the supply ramp of the start-up
+bench. So it is no second stable state of the circuit. Every deck now sets the transient start
+to 3 ms (``optran 1 1 1 1u 3m 0``), past the slowest start-up of 470 µs. The same deck then
+started with IN at 0.564 V and F at 0.199 V and read a model gain error of 0.08 % (model
+bench, ss_cold, schematic csa), at the cost of 150 s for that operating point. None of the
+decks of the CI run of commit cafaa60 (extracted csa) had needed the transient start, and of
+the crossings runs of commit 530deea one pulse deck at ff_cold_bcs had.
+
 Time points of long records
 ---------------------------
 
@@ -373,3 +390,23 @@ tt_capwcs and 3 at tt_capbcs, the two ends of the crossings' pre-trim gain (9.11
 ff_hot stays 296.5 e (noise bench, extracted csa), because the trimmed Csig between OUTP and X
 is the same as before, and the peaking time at code 15 is 1.008 µs at ff_hot and 1.050 µs at
 ss_cold (pulse bench).
+
+CI time over 30 minutes
+-----------------------
+
+``.ci/run`` took 2014 s on commit bb1e2df and 2232 s on commit cafaa60, over the 30 minutes
+that the CI may take on 8 cores. The spec group kept all eight workers busy for about
+1,800 s, and the pulse bench took about 9,100 of its 14,100 CPU-seconds. Each capture solved
+its operating point from a cold start under dynamic gmin stepping, about half of the capture's
+time, and each capture of a trim step ran 12 µs after 3 µs of settling, where the figures lie
+in the first 1.3 µs after the charge.
+
+The command benches now hand the operating point of a bench's first capture to its later
+decks as nodesets (``Seed`` in ``nepshaper/sim.py``), which ngspice releases after the first
+iterations, so the answer is that of a cold start. A trim capture at tt read the same to
+0.4 µV in 195 mV, and the trim bench the same codes and gains to the fifth digit. Captures
+settle 1 µs and record 6 µs, and the 16 mismatch samples of ``reset_drop_mismatch`` run the
+drop alone, because the baseline over the supply moved to a bench of its own. At tt on one
+core, with the extracted csa of commit c6131fb, the decks of a code run of the pulse bench took
+35 s in place of 52 s, and the csa loop bench 31.5 s in place of 40 s with the same figures.
+

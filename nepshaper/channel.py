@@ -77,8 +77,9 @@ class Channel:
     """The channel at one corner, seen through its pins as a production tester would.
 
     The captures and the noise run of one bench share one seed of the operating point (see
-    Seed); the start-up run, whose supply starts at zero, and the operating-point runs of the
-    dc bench solve from a cold start.
+    Seed). The start-up run, whose supply starts at zero, the channel run with chcfg, a
+    bench's only deck, and the operating-point runs of the dc and baseline benches solve from
+    a cold start.
     """
 
     # the gain code's switches put the trim capacitors' plates at OUTP's level or at ground
@@ -109,14 +110,16 @@ class Channel:
                   seeded=True):
         run = self._run(name)
         seed = self.seed if seeded else None
-        text = run.deck("\n".join([TOP, fixture, body, TRANSIENT]),
-                        f"save {' '.join(probes)}\n"
-                        f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
-                        f"wrdata {name}.txt {' '.join(probes)}",
-                        setup.params(self.corner), f"{name} at {self.corner.name}", seed)
-        log = run.simulate(text)
+        control = (f"save {' '.join(probes)}\n"
+                   f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
+                   f"wrdata {name}.txt {' '.join(probes)}")
         if seed is not None:
-            seed.take(log, self.corner.vdd)
+            control = seed.control(control)
+        text = run.deck("\n".join([TOP, fixture, body, TRANSIENT]), control,
+                        setup.params(self.corner), f"{name} at {self.corner.name}", seed)
+        run.simulate(text)
+        if seed is not None:
+            seed.take(run.folder, self.corner.vdd)
         return run.table(f"{name}.txt")
 
     def ramp_cmon(self, select):
@@ -180,9 +183,8 @@ class Channel:
         text = run.deck(body, f"save {' '.join(probes)}\n"
                         f"tran 5e-09 {start + delay + self.record_s:.6g} 0 1e-07\n"
                         f"wrdata channel.txt {' '.join(probes)}",
-                        setup.params(self.corner), f"channel with chcfg at {self.corner.name}",
-                        self.seed)
-        self.seed.take(run.simulate(text), self.corner.vdd)
+                        setup.params(self.corner), f"channel with chcfg at {self.corner.name}")
+        run.simulate(text)
         table = run.table("channel.txt")
         wrong = logic.code_errors(table, start, self.corner.vdd, gain_code, tau_code)
         if wrong:
@@ -238,10 +240,10 @@ class Channel:
         # a summary interval past the last point makes ngspice keep each device's total
         control = (f"noise v(OUT) iq dec 20 {low:g} {high:g} 100000\n"
                    "setplot noise2\nprint all")
-        text = run.deck(body, control, setup.params(self.corner), f"noise at {self.corner.name}",
-                        self.seed)
+        text = run.deck(body, self.seed.control(control, transient=False), setup.params(self.corner),
+                        f"noise at {self.corner.name}", self.seed)
         log = run.simulate(text)
-        self.seed.take(log, self.corner.vdd)
+        self.seed.take(run.folder, self.corner.vdd)
         from nepshaper.sim import parse_prints
 
         values = parse_prints(log)
@@ -287,8 +289,10 @@ def loop_gain(corner, loop, gain_code, cdet=5e-12, tau_code=3):
         "let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)",
         "let loop_re = real(loop)", "let loop_im = imag(loop)",
         "wrdata loop.txt loop_re loop_im"])
-    text = run.deck(body, control, setup.params(corner), f"{loop} loop at {corner.name}", LOOP_SEED)
-    LOOP_SEED.take(run.simulate(text), corner.vdd)
+    text = run.deck(body, LOOP_SEED.control(control, transient=False), setup.params(corner),
+                    f"{loop} loop at {corner.name}", LOOP_SEED)
+    run.simulate(text)
+    LOOP_SEED.take(run.folder, corner.vdd)
     table = run.table("loop.txt")
     frequency = table[next(iter(table))]
     return frequency, table["loop_re"] + 1j * table["loop_im"]

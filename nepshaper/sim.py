@@ -144,9 +144,12 @@ class Run:
         lines += [".option rshunt=1e12"]
         if seed is not None:
             lines += seed.nodesets()
-            control = seed.control() + control
+        # where gmin and source stepping fail, ngspice takes the end of a short transient as the
+        # operating point; 10 us of it left the preamplifier unstarted at ss_cold, so it runs
+        # for 3 ms, past the slowest start-up
         lines += [body.strip(), ".control", "set num_threads=1", "set wr_singlescale",
-                  "set wr_vecnames", "option numdgt=9", control.strip(), ".endc", ".end"]
+                  "set wr_vecnames", "option numdgt=9", "optran 1 1 1 1u 3m 0", control.strip(),
+                  ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def simulate(self, text, timeout=1800):
@@ -184,37 +187,78 @@ class Seed:
     circuit freely, so a seeded deck reaches the same operating point: a trim capture at tt
     read the same to 0.4 uV in 195 mV. A seed from another supply or temperature is still
     a start near the answer, and where Newton fails from it, ngspice falls back to gmin
-    stepping as before. Only nets inside the channel (under the instance prefix) are kept,
-    so that the seed fits every deck with that instance. Nets that follow the codes are
-    left to Newton, which settles them from zero at once: the code inverters' outputs and
-    the nets behind off switches, which sit at a rail, and the nets under the prefixes in
-    skip. Seeded at another code's levels, such nets sent the operating point back to gmin
-    stepping (trim bench at tt, four of seven captures before the rail nets were left out,
-    and a code-4 capture before the gain switches' plates were).
+    stepping as before.
+
+    A transient deck gives its seed from its own first time point, the state from which that
+    capture started, so the first deck solves one operating point and not two. Decks of
+    other analyses solve an op first for their seed.
+
+    Only nets inside the channel (under the instance prefix) are kept, so that the seed fits
+    every deck with that instance. Nets that follow the codes are left to Newton, which
+    settles them from zero at once: the code inverters' outputs and the nets behind off
+    switches, which sit at a rail, and the nets under the prefixes in skip. Seeded at
+    another code's levels, such nets sent the operating point back to gmin stepping (trim
+    bench at tt, four of seven captures before the rail nets were left out, and a code-4
+    capture before the gain switches' plates were).
     """
+
+    raw = "seed.raw"
 
     def __init__(self, prefix="xdut.", skip=()):
         self.prefix = prefix
         self.skip = tuple(skip)
         self.values = {}
 
-    def control(self):
-        """Commands that solve and print the operating point first, while none is held."""
-        return "" if self.values else "op\nprint all\n"
+    def control(self, analysis, transient=True):
+        """The deck's analysis commands, with those that write the seed while none is held."""
+        if self.values:
+            return analysis
+        if transient:
+            return f"save all\n{analysis}\nwrite {self.raw}"
+        return f"op\nwrite {self.raw}\n{analysis}"
 
     def nodesets(self):
         return [f".nodeset v({name})={value:.9g}" for name, value in sorted(self.values.items())]
 
-    def take(self, log, vdd, rail=0.05):
-        """Keep the nets that the first deck printed, but those within rail (V) of 0 or
-        vdd; later decks' logs change nothing."""
+    def take(self, folder, vdd, rail=0.05):
+        """Keep the nets of the first point that the deck in folder wrote, but those within
+        rail (V) of 0 or vdd, and remove the file. Later decks change nothing."""
+        path = Path(folder) / self.raw
         if self.values:
             return
-        self.values = {name: value for name, value in parse_prints(log).items()
-                       if name.startswith(self.prefix) and not name.startswith(self.skip)
-                       and re.fullmatch(r"[\w.]+", name) and rail < value < vdd - rail}
+        if not path.is_file():
+            raise SimulationError(f"seed: {path} was not written")
+        first = read_first_point(path)
+        path.unlink()
+        for name, value in first.items():
+            match = re.fullmatch(r"v\(([\w.]+)\)", name)
+            if not match:
+                continue
+            net = match.group(1)
+            inside = net.startswith(self.prefix) and not net.startswith(self.skip)
+            if inside and rail < value < vdd - rail:
+                self.values[net] = value
         if not self.values:
-            raise SimulationError(f"seed: no operating point of {self.prefix}* in the log")
+            raise SimulationError(f"seed: no net of {self.prefix}* in {path}")
+
+
+def read_first_point(path):
+    """Variables and their values at the first point of a real binary ngspice raw file."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        listed = header.index("Variables:")
+        names = [header[listed + 1 + index].split()[1] for index in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path}: unparsed header") from error
+    if any("complex" in line.lower() for line in header if line.startswith("Flags:")):
+        raise SimulationError(f"{path}: complex data")
+    values = np.frombuffer(data, dtype="<f8", count=count, offset=marker + len("Binary:\n"))
+    return dict(zip(names, values.tolist()))
 
 
 def find_spiceinit(start):
