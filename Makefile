@@ -39,11 +39,12 @@ crossings: gds
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--samples 0 -j 8 --out build/crossings 2>&1 | tee build/crossings.log
 
-# record runs of the datasheet curves, outside CI, each named BENCH.CORNER.NETLIST
+# record runs of the datasheet curves, outside CI, each named BENCH.CORNER.NETLIST; the trim
+# run holds the 16 mismatch samples of the trimmed gain
 DATASHEET := benches/datasheet.toml
 DATASHEET_RUNS := pulses.tt.schematic pulses.tt.extracted enc_cdet.tt.schematic enc_cdet.tt.extracted \
 	drift.tt.extracted linearity.tt.extracted linearity.ss_cold.extracted linearity.ff_hot.extracted \
-	noise.ff_hot.extracted
+	noise.ff_hot.extracted trim.tt.extracted
 VALUES ?= build/signoff/nepshaper/spec/values.csv
 # a few curves alone, for example CURVES=mismatch after a new sign-off run
 CURVES ?=
@@ -52,7 +53,8 @@ datasheet-runs: gds $(DATASHEET_RUNS:%=build/datasheet/%/done)
 
 build/datasheet/%/done:
 	mkdir -p build/datasheet
-	$(SIGNOFF) sim $(DATASHEET) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
+	$(SIGNOFF) sim $(DATASHEET) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--samples $(if $(filter trim,$(word 1,$(subst ., ,$*))),16,0) -j 2 \
 		$(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic) --out build/datasheet/$* \
 		> build/datasheet/$*.log 2>&1
 	touch $@

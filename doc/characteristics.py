@@ -21,6 +21,7 @@ WORDS = {
     "undershoot_mismatch": ("Undershoot under mismatch", "50 fC, 16 samples at tt"),
     "undershoot_small": ("Undershoot at small charge", "2 fC, share of peak"),
     "undershoot_small_mismatch": ("Undershoot at small charge under mismatch", "2 fC, 16 samples at tt"),
+    "gain_trimmed_mismatch": ("Gain after trim under mismatch", "20 fC, 16 samples at tt, each trimmed"),
     "preamp_phase_margin": ("Preamplifier phase margin", "detector 1 to 10 pF, gain codes 0, 8, 15"),
     "power": ("Supply power", "idle"),
     "gain_pretrim": ("Gain before trim", "20 fC, gain code 8, TAU code 3"),

@@ -169,14 +169,24 @@ def noise_shares(records, values):
     save(figure, "noise_shares.png")
 
 
-def mismatch(records, values):
+def mismatch_samples(path, rows):
     samples = {}
-    with open(values, newline="") as stream:
+    with open(path, newline="") as stream:
         for line in csv.DictReader(stream):
-            if "sample" in line["where"] and line["row"].startswith(("undershoot", "gain")):
+            if "sample" in line["where"] and line["row"].startswith(rows):
                 samples.setdefault(line["row"], ([], line["unit"]))[0].append(float(line["value"]))
     if not samples:
-        raise SystemExit(f"{values} holds no mismatch samples")
+        raise SystemExit(f"{path} holds no mismatch samples of {', '.join(rows)}")
+    return samples
+
+
+def mismatch(records, values):
+    # undershoot from the sign-off run, trimmed gain from the record run of the trim bench
+    samples = mismatch_samples(values, ("undershoot",))
+    trimmed = records.folder / "trim.tt.extracted" / "spec" / "values.csv"
+    if not trimmed.is_file():
+        raise SystemExit(f"no {trimmed}: make datasheet-runs first")
+    samples.update(mismatch_samples(trimmed, ("gain_trimmed",)))
     figure, axes = plt.subplots(1, len(samples), figsize=SIZE, squeeze=False)
     for panel, (row, (numbers, unit)) in zip(axes[0], samples.items()):
         panel.hist(numbers, bins=8, color="tab:blue")
@@ -184,7 +194,8 @@ def mismatch(records, values):
         panel.set_title(textwrap.fill(f"{parameter}, {condition}", 30))
         panel.set_xlabel(f"{row} ({unit})" if unit else row)
     axes[0, 0].set_ylabel("samples")
-    figure.suptitle(f"mismatch samples of the sign-off run, {values}", fontsize=7)
+    figure.suptitle(f"mismatch samples: undershoot from {values}, trimmed gain from {trimmed}",
+                    fontsize=6)
     save(figure, "mismatch.png")
 
 
