@@ -191,11 +191,11 @@ def mismatch(records, values):
     for panel, (row, (numbers, unit)) in zip(axes[0], samples.items()):
         panel.hist(numbers, bins=8, color="tab:blue")
         parameter, condition = WORDS.get(row, (row, ""))
-        panel.set_title(textwrap.fill(f"{parameter}, {condition}", 30))
-        panel.set_xlabel(f"{row} ({unit})" if unit else row)
+        panel.set_title(textwrap.fill(f"{parameter}, {condition}", 26))
+        panel.set_xlabel(unit)
     axes[0, 0].set_ylabel("samples")
-    figure.suptitle(f"mismatch samples: undershoot from {values}, trimmed gain from {trimmed}",
-                    fontsize=6)
+    figure.suptitle(f"undershoot from the sign-off run, trimmed gain from the record run "
+                    f"{trimmed.parent.parent.name}", fontsize=7)
     save(figure, "mismatch.png")
 
 
