@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUN := build/signoff/nepshaper.sim.channel/spec/channel/tt
 
-.PHONY: all channel plots gds model layout-png crossings datasheet-runs datasheet-plots datasheet-table test pytest signoff pending gmid clean
+.PHONY: all channel plots gds model layout-png crossings datasheet-runs datasheet-plots datasheet-table model-records model-spread test pytest signoff pending gmid clean
 
 all: channel
 
@@ -56,6 +56,25 @@ build/datasheet/%/done:
 		$(if $(filter schematic,$(word 3,$(subst ., ,$*))),--schematic) --out build/datasheet/$* \
 		> build/datasheet/$*.log 2>&1
 	touch $@
+
+# long records of the channel model, outside CI, each named BENCH.CORNER with the extracted csa
+MODEL_RECORDS := model_laws.tt model_linearity.tt model_linearity.ss_cold model_linearity.ff_hot \
+	model_trim.tt model_trim.ss_cold model_trim.ff_hot
+
+model-records: gds model $(MODEL_RECORDS:%=build/records/%/done)
+
+build/records/%/done:
+	mkdir -p build/records
+	$(SIGNOFF) sim $(DATASHEET) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
+		--out build/records/$* > build/records/$*.log 2>&1
+	touch $@
+
+# spread of the model's parameters over 8 mismatch samples at tt, for the trim record's draws
+model-spread: gds model
+	mkdir -p build/records
+	$(SIGNOFF) sim $(DATASHEET) model_spread --corner tt --samples 8 --out build/records/model_spread.tt \
+		> build/records/model_spread.tt.log 2>&1
+	$(PYTHON) -m nepshaper.model_records spread build/records/model_spread.tt | tee build/records/spread.txt
 
 datasheet-plots:
 	$(PYTHON) doc/diagram.py

@@ -212,9 +212,9 @@ def capacitance(frequency, current, index=0):
 
 # block runs
 
-def block_run(corner, name, body, control):
+def block_run(corner, name, body, control, tau_code=TAU_CODE, gain_code=GAIN_CODE):
     run = Run(corner, name)
-    setup = Setup(gain_code=GAIN_CODE, tau_code=TAU_CODE)
+    setup = Setup(gain_code=gain_code, tau_code=tau_code)
     text = run.deck(body, control, setup.params(corner), f"{name} alone at {corner.name}")
     return run, run.simulate(text)
 
@@ -243,13 +243,13 @@ def preamplifier_runs(corner, csig_trim, cvss, rd):
     return found
 
 
-def run_trimcap(corner, level):
+def run_trimcap(corner, level, gain_code=GAIN_CODE, name="trimcap"):
     body = "\n".join([SUPPLY, TRIM_LINES, "xtrim OUTP X TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 trimcap",
                       f"voutp OUTP 0 dc {level:.6g} ac 1", f"vx X 0 dc {level:.6g} ac 0"])
     control = "\n".join(["ac lin 1 100k 100k", "wrdata across.txt i(vx)",
                          "alter @voutp[acmag]=0", "alter @vx[acmag]=1",
                          "ac lin 1 100k 100k", "wrdata total.txt i(vx)"])
-    run, _ = block_run(corner, "trimcap", body, control)
+    run, _ = block_run(corner, name, body, control, gain_code=gain_code)
     frequency, (across,) = ac_columns(run.folder / "across.txt", 1)
     _, (total,) = ac_columns(run.folder / "total.txt", 1)
     signal = capacitance(frequency, across)
@@ -272,7 +272,7 @@ def ac_columns(path, count):
     return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
 
 
-def run_stage2(corner):
+def run_stage2(corner, tau_code=TAU_CODE, name="stage2"):
     body = "\n".join([SUPPLY, BIAS, TAU_LINES,
                       "xstage2 V1 SUM2 SUM2 OUT VREF2 IB2 TAU0 TAU1 TAU2 VDD 0 stage2",
                       "ein drive 0 VREF1 0 1", "vin V1 drive dc 0 ac 1", "cload OUT 0 2p",
@@ -280,7 +280,7 @@ def run_stage2(corner):
     control = "\n".join(["op", "print v(OUT) v(SUM2) v(VREF1)", "ac dec 20 1k 10meg",
                          "wrdata ac.txt v(OUT) i(vin)", "dc vin -0.6 0.6 0.005",
                          "wrdata dc.txt v(OUT)"])
-    run, log = block_run(corner, "stage2", body, control)
+    run, log = block_run(corner, name, body, control, tau_code=tau_code)
     values = parse_prints(log)
     if not {"v(out)", "v(sum2)", "v(vref1)"} <= set(values):
         raise SimulationError("stage2: operating point not printed")
@@ -292,13 +292,13 @@ def run_stage2(corner):
             "out_min": float(np.min(swing)), "out_max": float(np.max(swing))}
 
 
-def run_stage1(corner, vref1, r2, sum2):
+def run_stage1(corner, vref1, r2, sum2, tau_code=TAU_CODE, name="stage1"):
     body = "\n".join([SUPPLY, BIAS, TAU_LINES,
                       "xstage1 X SUM1 SUM1 V1 VREF1 IB1 TAU0 TAU1 TAU2 VDD 0 stage1",
                       f"vx X 0 dc {vref1:.6g} ac 1", f"rload V1 load {r2:.6g}",
                       f"vload load 0 {sum2:.6g}", "xwv1 V1 0 cparasitic c=80f"])
     control = "\n".join(["ac dec 20 1k 10meg", "wrdata ac.txt v(V1) i(vx)"])
-    run, _ = block_run(corner, "stage1", body, control)
+    run, _ = block_run(corner, name, body, control, tau_code=tau_code)
     frequency, (v1, source) = ac_columns(run.folder / "ac.txt", 2)
     gain, tau, zero = pole_zero(frequency, v1)
     admittance = -source
