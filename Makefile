@@ -58,8 +58,8 @@ build/datasheet/%/done:
 	touch $@
 
 # long records of the channel model, outside CI, each named BENCH.CORNER with the extracted csa
-MODEL_RECORDS := model_laws.tt model_linearity.tt model_linearity.ss_cold model_linearity.ff_hot \
-	model_trim.tt model_trim.ss_cold model_trim.ff_hot
+MODEL_RECORDS := model_laws.tt model_laws.ss_cold model_laws.ff_hot model_linearity.tt \
+	model_linearity.ss_cold model_linearity.ff_hot model_trim.tt model_trim.ss_cold model_trim.ff_hot
 
 model-records: gds model $(MODEL_RECORDS:%=build/records/%/done)
 
@@ -72,7 +72,7 @@ build/records/%/done:
 # spread of the model's parameters over 8 mismatch samples at tt, for the trim record's draws
 model-spread: gds model
 	mkdir -p build/records
-	$(SIGNOFF) sim $(DATASHEET) model_spread --corner tt --samples 8 --out build/records/model_spread.tt \
+	$(SIGNOFF) sim $(DATASHEET) model_spread --corner tt --samples 8 -j 2 --out build/records/model_spread.tt \
 		> build/records/model_spread.tt.log 2>&1
 	$(PYTHON) -m nepshaper.model_records spread build/records/model_spread.tt | tee build/records/spread.txt
 

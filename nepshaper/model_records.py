@@ -326,21 +326,19 @@ class CornerSets:
 
 def corner_sets(corner):
     held = parameter_set(corner)
-    trimmed = held
     condition = corner.at_trim()
-    if not trim_condition(corner):
-        trimmed = parameter_set(condition)
+    chosen = held if trim_condition(corner) else parameter_set(condition)
     channel = Channel(condition)
     low, high = (measure.ramp_capacitance(channel.ramp_cmon(select), channel.cmon_current_a)
                  for select in (False, True))
     report("cmon_low_pf", low * 1e12)
     report("cmon_high_pf", high * 1e12)
-    return CornerSets(held, trimmed, (low, high), injector_sigma(corner.netlist.read_text()))
+    return CornerSets(held, chosen, (low, high), injector_sigma(corner.netlist.read_text()))
 
 
 def held_gains(corner, name, sets, dies, results):
-    """Gain (mV/fC) and peaking time (us) at the corner with each die's codes and 20 fC."""
-    rows = []
+    """Gain (mV/fC) and peaking time (us) at the corner with each die's codes and 20 fC, or
+    None for a die whose trim failed."""
     chosen = [(index, result) for index, result in enumerate(results)
               if not isinstance(result, TrimError)]
     instances = [(sets.corner.law.at(dies[index].held, result.tau_code, result.gain_code),
@@ -350,14 +348,12 @@ def held_gains(corner, name, sets, dies, results):
     for (index, result), capture in zip(chosen, captures):
         found = measure.peak(capture)
         values[index] = (found.amplitude_v * 1e3 / GAIN_CHARGE_FC, found.peaking_time_s * 1e6)
-    for index in range(len(dies)):
-        rows.append(values.get(index))
-    return rows
+    return [values.get(index) for index in range(len(dies))]
 
 
-def prepare_dies(sets, deviations_list):
+def prepare_dies(sets, draws):
     dies = []
-    for deviation in deviations_list:
+    for deviation in draws:
         die = make_die(sets.trim.parameters, sets.trim.law, sets.cmon, deviation, sets.sigma_unit)
         die.held = drawn(sets.corner.parameters, deviation)
         dies.append(die)
