@@ -192,3 +192,24 @@ def test_transfer_reads_zero_charge_at_the_peak_time():
     captures = [pulse_capture(amplitude=0.01 * charge + 1e-4) for charge in charges]
     peaks = transfer(captures, charges)
     assert peaks == pytest.approx(0.01 * charges + 1e-4, rel=1e-3)
+
+
+# spread of the sample cards
+
+def test_spread_of_sample_cards(tmp_path, capsys):
+    for number, cf in enumerate((250e-15, 252e-15, 254e-15), start=1):
+        folder = tmp_path / f"tt_sample_{number}"
+        folder.mkdir()
+        (folder / "nepshaper_model.spice").write_text(nominal(cf=cf).card() + "\n")
+    (tmp_path / "nepshaper_model.spice").write_text(nominal(cf=1e-12).card() + "\n")
+    assert model_records.spread(tmp_path) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "3 samples"
+    row = next(line.split() for line in lines if line.startswith("cf "))
+    assert float(row[1]) == pytest.approx(252e-15)
+    assert float(row[2]) == pytest.approx(2e-15, rel=1e-3)
+
+
+def test_spread_needs_samples(tmp_path):
+    with pytest.raises(SimulationError):
+        model_records.spread(tmp_path)
