@@ -222,6 +222,408 @@ figures. The model gains equal those of the clean runs, because the blocks alone
      - 10.768
      - 15.5
 
-The model is built for the codes that the bench uses. At another gain code the trim array's
-split of Ctot changes, and at another TAU code the resistances and time constants change, so
-the bench must be run again with those codes before the model is used there.
+The bench extracts the parameters at TAU 3 and gain code 8 only. The long records below take
+the model to the other codes by two laws, which were checked against the blocks.
+
+Long records
+------------
+
+The long records are runs of the model that would take hours at transistor level: the transfer
+over 0 to 50 fC in 0.5 fC steps at each corner, and the production trim of ``nepshaper/trim.py``
+on 200 dies drawn from the mismatch spread. They are command benches of
+``benches/datasheet.toml`` (code in ``nepshaper/model_records.py``) and run outside CI.
+``make model-spread`` runs the parameter extraction under 8 mismatch samples at tt, and
+``make model-records`` runs the code laws, the linearity and the trim at tt, ss_cold and ff_hot,
+each into ``build/records/BENCH.CORNER`` with its log in ``build/records/BENCH.CORNER.log``.
+One run takes 50 to 100 s on one core. Every figure in this section comes from the circuit of
+commit 2ff8cf1 and the benches of commit f2c7d6b, with the drawn csa extracted and the other
+blocks as schematics. The run folder is ``build/records/BENCH.CORNER/spec/BENCH/CORNER``.
+
+Many dies or charges go into one ngspice transient, as separate model instances with a model
+card each, so a round of the trim for 201 dies is one deck. The trim's own code runs unchanged
+on an adapter for each die. Its ``ramp_cmon`` returns a straight ramp of the die's CMON
+capacitance, and its ``pulse`` returns the model's output at the codes after the die's injector
+capacitance times the 0.2 V calibration step. A pulse that is not yet simulated stops that die's
+trim, the missing pulses of every die are run together, and the trim starts again from its
+cache. The CMON capacitances of the nominal die come from two transistor ramps at the trim
+condition.
+
+Codes
+~~~~~
+
+The gain code switches units of the trim array between OUTP and ground, so ``csig`` gains one
+unit and ``cvss`` loses one for each unit switched to OUTP, and Ctot stays constant. The unit is
+the trim array's signal share at gain code 8 over the units on OUTP at that code. Those units,
+the switched ones and any fixed ones, are counted by area from the trimcap subcircuit in the
+netlist. A fixed unit moved to OUTP is therefore taken into account without a change of code.
+The TAU code switches segments of Rd, R1, R2 and R3 together, so ``rd``, ``tau1`` and ``tau2``
+scale by the factor 1 + 0.085 (code − 3) and the stage gains stay.
+
+The bench ``model_laws`` runs the trim array at gain codes 0 and 15 and both stages at TAU
+codes 0 and 7, and compares each law with the block. The unit came out at 160.8 fF at tt,
+176.7 fF at ss_cold and 144.9 fF at ff_hot, with Ctot of the array constant to four digits over
+the codes. Errors are the law's value against the block's, in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Signal share at gain codes 0 and 15, error in fF
+     - < 0.001
+     - 0.003
+     - 0.002
+   * - ``rd`` at TAU 0 / 7
+     - −0.48 / 0.36
+     - −1.12 / 0.85
+     - −0.51 / 0.41
+   * - ``tau1`` at TAU 0 / 7
+     - −0.92 / 0.06
+     - −1.63 / 0.66
+     - −0.93 / −0.01
+   * - ``tau2`` at TAU 0 / 7
+     - −0.80 / 0.25
+     - −2.12 / 0.50
+     - −0.65 / 0.15
+   * - ``gain1`` at TAU 0 / 7
+     - 0.43 / −0.32
+     - 0.21 / −0.22
+     - 0.60 / −0.46
+   * - ``gain2`` at TAU 0 / 7
+     - 0.06 / −0.09
+     - −0.38 / −0.81
+     - 0.07 / −0.07
+
+The switches' resistance adds to the shortest setting most, so the law reads the time
+constants short at TAU 0, most at ss_cold. The same bench runs the model through the laws and
+the transistor channel at 20 fC, one capture for each pair of codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAU, gain code
+     - Transistor gain (mV/fC)
+     - Model gain (mV/fC)
+     - Error
+     - Transistor peaking (µs)
+     - Model peaking (µs)
+   * - tt
+     - 3, 0
+     - 8.328
+     - 8.403
+     - 0.90 %
+     - 1.031
+     - 1.027
+   * - tt
+     - 3, 15
+     - 11.003
+     - 11.071
+     - 0.62 %
+     - 1.038
+     - 1.032
+   * - tt
+     - 0, 8
+     - 9.638
+     - 9.719
+     - 0.84 %
+     - 0.791
+     - 0.786
+   * - tt
+     - 7, 8
+     - 9.827
+     - 9.937
+     - 1.12 %
+     - 1.357
+     - 1.355
+   * - ss_cold
+     - 3, 0
+     - 7.613
+     - 7.662
+     - 0.64 %
+     - 1.225
+     - 1.221
+   * - ss_cold
+     - 3, 15
+     - 10.104
+     - 10.138
+     - 0.34 %
+     - 1.233
+     - 1.226
+   * - ss_cold
+     - 0, 8
+     - 8.874
+     - 8.910
+     - 0.40 %
+     - 0.944
+     - 0.930
+   * - ss_cold
+     - 7, 8
+     - 9.015
+     - 9.058
+     - 0.48 %
+     - 1.608
+     - 1.614
+   * - ff_hot
+     - 3, 0
+     - 9.129
+     - 9.222
+     - 1.02 %
+     - 0.863
+     - 0.858
+   * - ff_hot
+     - 3, 15
+     - 11.983
+     - 12.066
+     - 0.69 %
+     - 0.871
+     - 0.864
+   * - ff_hot
+     - 0, 8
+     - 10.476
+     - 10.578
+     - 0.98 %
+     - 0.666
+     - 0.660
+   * - ff_hot
+     - 7, 8
+     - 10.778
+     - 10.907
+     - 1.19 %
+     - 1.133
+     - 1.130
+
+At the ends of both ranges the model's error stays within 0.4 % of its error at TAU 3 and gain
+code 8 (0.77 %, 0.50 % and 0.87 %), so the laws add little to the model's own offset. Note
+that the model reads the gain 0.3 % to 1.2 % high everywhere. A trim on the model therefore
+settles up to one gain code below the transistor trim where the transistor gain falls near the
+middle between two codes. The nominal model picks gain codes 9, 14 and 3 at tt, ss_cold and
+ff_hot (Linearity, below), where the transistor trim picked 9, 15 and 4 (linearity bench at tt,
+trim bench at ss_cold and ff_hot, CI run of commit dfe15c2).
+
+Spread
+~~~~~~
+
+The bench ``model_spread`` extracts the parameters alone, and its stretch row ``model_spread``
+in ``benches/datasheet.toml`` makes ``--samples 8`` run it under 8 mismatch samples of the kit
+at tt (``make model-spread``, run folders ``build/records/model_spread.tt/spec/model_spread/
+tt_sample_N``). ``python3 -m nepshaper.model_records spread FOLDER`` gives the mean and sigma
+of every card below the folder. The sigmas below are those of the dies, and they are held in
+``RELATIVE`` and ``ABSOLUTE`` of the module.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Mean
+     - Sigma
+     - Drawn as
+   * - ``cf``
+     - 259.7 fF
+     - 0.071 %
+     - relative
+   * - ``zout``
+     - 9.47 kΩ
+     - 0.38 %
+     - relative
+   * - ``isat``
+     - 522 pA
+     - 9.1 %
+     - relative
+   * - ``vsat``
+     - 29.8 mV
+     - 1.2 %
+     - relative
+   * - ``idc``
+     - 174.3 pA
+     - 0.28 %
+     - relative
+   * - ``npz``
+     - 36.9
+     - 7.1 %
+     - relative
+   * - ``voff``
+     - 3.94 mV
+     - 0.62 mV
+     - absolute
+   * - ``vslope``
+     - 103 mV
+     - 8.9 %
+     - relative
+   * - ``csig``
+     - 8.126 pF
+     - 0.015 %
+     - relative
+   * - ``cvss``
+     - 2.018 pF
+     - 0.048 %
+     - relative
+   * - ``rd``
+     - 48.39 kΩ
+     - 0.36 %
+     - relative
+   * - ``gain1``
+     - 2.718
+     - 0.37 %
+     - relative
+   * - ``tau1``
+     - 0.4726 µs
+     - 0.14 %
+     - relative
+   * - ``zero1``
+     - −6.21 ns
+     - 0.070 ns
+     - absolute
+   * - ``gain2``
+     - 4.454
+     - 0.18 %
+     - relative
+   * - ``tau2``
+     - 0.4785 µs
+     - 0.080 %
+     - relative
+   * - ``zero2``
+     - −8.10 ns
+     - 0.099 ns
+     - absolute
+   * - ``vbase``
+     - 0.8402 V
+     - 2.19 mV
+     - absolute
+   * - ``out_min``, ``out_max``
+     - 7.6 mV, 1.191 V
+     - 0.12 mV, 0.17 mV
+     - absolute
+
+The reset and its copies (``isat``, ``npz``, ``vslope``, ``voff``) move most, and they set the
+pole-zero cancellation rather than the gain. The gain follows ``cf``, ``gain1``, ``gain2`` and
+the ratio of ``csig`` to Ctot, and the drawn dies' gain before trim has a sigma of 0.53 % at
+tt. The blocks run in separate decks, each with its own mismatch draw, so the samples give each
+parameter its spread but not the correlations between parameters of different blocks. The dies are therefore drawn with independent normal deviations (seed 17), the same
+deviations at every corner, and the relative sigmas of tt are applied at ss_cold and ff_hot as
+well. The injector and the 16 switched monitor units are cap_cmim of 8.1 µm, whose mismatch in
+the kit is 1 % over the square root of the area in µm², 0.123 % for one unit. The injector of
+a die is drawn with that sigma and the mean of its switched monitor units with a quarter of it.
+
+Linearity
+~~~~~~~~~
+
+The bench ``model_linearity`` trims the nominal model as the trim bench trims the transistors,
+with the codes chosen on the parameters at the trim condition (the corner's process at 1.2 V
+and 27 °C) and held at the corner. It then runs 101 charges from 0 to 50 fC in one transient
+and fits the peaks with ``nepshaper.measure.linearity``. The zero-charge point is OUT at the
+peak time of the 0.5 fC pulse. The table of charge and peak is ``linearity.txt`` in the run
+folder, and the model card at the held codes is ``linearity_model.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAU, gain code
+     - Gain (mV/fC)
+     - Offset (mV)
+     - INL
+     - Peaking at 20 fC
+     - Transistor INL
+   * - tt
+     - 3, 9
+     - 10.057
+     - −0.56
+     - 0.111 %
+     - 1.030 µs
+     - 0.12 %
+   * - ss_cold
+     - 1, 14
+     - 9.946
+     - −0.70
+     - 0.141 %
+     - 1.030 µs
+     - 0.20 %
+   * - ff_hot
+     - 5, 3
+     - 9.888
+     - −0.36
+     - 0.073 %
+     - 0.994 µs
+     - 0.10 %
+
+The transistor INL is that of the ``linearity`` bench in the CI run of commit bb1e2df, which
+fits 7 charges. It includes the preamplifier's own nonlinearity at full scale, which the model
+holds only through the reset's law and the output limit.
+
+Trim of drawn dies
+~~~~~~~~~~~~~~~~~~
+
+The bench ``model_trim`` trims the nominal die and 200 drawn dies at the trim condition,
+holds each die's codes at the corner, and reads the gain and peaking time there at 20 fC.
+``dies.txt`` in the run folder lists every die with its gain before trim (TAU 3, gain code 8,
+test charge), both codes, the test gain and peaking time of the trim, the held gain and
+peaking time, its injector against nominal and its captures. A trim took 7 to 9 pulses besides
+the two CMON ramps, in 8 rounds of at most 201 model instances (9 at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Nominal die, TAU and gain code
+     - 3, 9
+     - 1, 14
+     - 5, 3
+   * - Nominal die, gain and peaking time
+     - 10.026 mV/fC, 1.030 µs
+     - 9.906 mV/fC, 1.030 µs
+     - 9.872 mV/fC, 0.994 µs
+   * - TAU codes of the 200 dies
+     - 3: 200
+     - 1: 200
+     - 5: 200
+   * - Gain codes of the 200 dies
+     - 8: 26, 9: 173, 10: 1
+     - 13: 1, 14: 96, 15: 103
+     - 3: 109, 4: 91
+   * - Gain before trim, mean and sigma (mV/fC)
+     - 9.847, 0.053
+     - 9.023, 0.048
+     - 10.827, 0.058
+   * - Trimmed gain, mean and sigma (mV/fC)
+     - 10.001, 0.049
+     - 9.984, 0.051
+     - 9.959, 0.067
+   * - Trimmed gain, lowest and highest (mV/fC)
+     - 9.898, 10.113
+     - 9.885, 10.081
+     - 9.841, 10.079
+   * - Peaking time, mean and sigma (µs)
+     - 1.0303, 0.0013
+     - 1.0304, 0.0013
+     - 0.9941, 0.0013
+   * - Peaking time, lowest and highest (µs)
+     - 1.027, 1.035
+     - 1.027, 1.035
+     - 0.991, 0.998
+   * - Dies outside 9.7 to 10.3 mV/fC or 0.8 to 1.2 µs
+     - 0
+     - 0
+     - 0
+   * - Dies at the end of a code range
+     - 0
+     - 103 (gain code 15)
+     - 0
+   * - Trim errors
+     - 0
+     - 0
+     - 0
+
+Every die meets the gain and peaking-time limits at the three corners. At ss_cold 103 of the
+200 dies end at gain code 15, the end of the range. Their trimmed gain lies between 9.96 and
+10.08 mV/fC, so they still meet the limits, but a die whose gain before trim is one step lower
+(about 1.8 %) would be left below its target with no code to spare. Because the model reads
+about 0.5 % high at ss_cold, the transistor channel would end at code 15 more often than the
+model does. The mismatch spread of the gain before trim (0.5 % to 0.6 %) is small against one
+gain step, so the trimmed spread is set by the step, and one TAU code serves every die at each
+corner.
