@@ -14,7 +14,7 @@ import numpy as np
 from nepshaper import measure
 from nepshaper.bench import report, run
 from nepshaper.channel import Channel
-from nepshaper.measure import Capture, MeasurementError
+from nepshaper.measure import Capture
 from nepshaper.model import (GAIN_CODE, TAU_CODE, Parameters, compiled_model, extract, lower_case,
                              run_stage1, run_stage2, run_trimcap)
 from nepshaper.sim import Run, SimulationError, charge_pulses, pwl
@@ -381,7 +381,8 @@ def bench_model_linearity(corner, args):
     line = measure.linearity(LINEARITY_FC, peaks)
     np.savetxt(corner.workdir / "linearity.txt", np.column_stack([LINEARITY_FC, peaks * 1e3]),
                header="charge_fc peak_mv", comments="", fmt="%.6g")
-    report("tpeak_20fc_us", measure.peak(captures[40]).peaking_time_s * 1e6)
+    reference = int(np.argmin(np.abs(LINEARITY_FC - GAIN_CHARGE_FC)))
+    report("tpeak_20fc_us", measure.peak(captures[reference]).peaking_time_s * 1e6)
     report("gain_mv_fc", line.gain_mv_fc)
     report("offset_mv", line.offset_mv, 3)
     report("inl_pct", line.inl_pct, 3)
