@@ -235,9 +235,9 @@ on 200 dies drawn from the mismatch spread. They are command benches of
 ``make model-spread`` runs the parameter extraction under 8 mismatch samples at tt, and
 ``make model-records`` runs the code laws, the linearity and the trim at tt, ss_cold and ff_hot,
 each into ``build/records/BENCH.CORNER`` with its log in ``build/records/BENCH.CORNER.log``.
-One run takes 50 to 100 s on one core. Every figure in this section comes from the circuit of
-commit 2ff8cf1 and the benches of commit f2c7d6b, with the drawn csa extracted and the other
-blocks as schematics. The run folder is ``build/records/BENCH.CORNER/spec/BENCH/CORNER``.
+One run takes 50 to 100 s on one core. Every figure in this section comes from
+``make -j 3 model-records`` on commit 825fac0, with the drawn csa extracted and the other
+blocks as schematics, except the first trim record below. The run folder is ``build/records/BENCH.CORNER/spec/BENCH/CORNER``.
 
 Many dies or charges go into one ngspice transient, as separate model instances with a model
 card each, so a round of the trim for 201 dies is one deck. The trim's own code runs unchanged
@@ -312,96 +312,96 @@ the transistor channel at 20 fC, one capture for each pair of codes.
      - Model peaking (µs)
    * - tt
      - 3, 0
-     - 8.328
-     - 8.403
-     - 0.90 %
+     - 8.511
+     - 8.588
+     - 0.91 %
      - 1.031
      - 1.027
    * - tt
      - 3, 15
-     - 11.003
-     - 11.071
+     - 11.177
+     - 11.246
      - 0.62 %
      - 1.038
      - 1.032
    * - tt
      - 0, 8
-     - 9.638
-     - 9.719
+     - 9.810
+     - 9.893
      - 0.84 %
-     - 0.791
+     - 0.792
      - 0.786
    * - tt
      - 7, 8
-     - 9.827
-     - 9.937
-     - 1.12 %
+     - 10.008
+     - 10.122
+     - 1.13 %
      - 1.357
      - 1.355
    * - ss_cold
      - 3, 0
-     - 7.613
-     - 7.662
-     - 0.64 %
-     - 1.225
+     - 7.783
+     - 7.833
+     - 0.65 %
+     - 1.226
      - 1.221
    * - ss_cold
      - 3, 15
-     - 10.104
-     - 10.138
+     - 10.266
+     - 10.301
      - 0.34 %
      - 1.233
      - 1.226
    * - ss_cold
      - 0, 8
-     - 8.874
-     - 8.910
-     - 0.40 %
-     - 0.944
+     - 9.036
+     - 9.072
+     - 0.41 %
+     - 0.945
      - 0.930
    * - ss_cold
      - 7, 8
-     - 9.015
-     - 9.058
-     - 0.48 %
+     - 9.183
+     - 9.228
+     - 0.49 %
      - 1.608
      - 1.614
    * - ff_hot
      - 3, 0
-     - 9.129
-     - 9.222
-     - 1.02 %
-     - 0.863
-     - 0.858
+     - 9.325
+     - 9.421
+     - 1.03 %
+     - 0.864
+     - 0.859
    * - ff_hot
      - 3, 15
-     - 11.983
-     - 12.066
-     - 0.69 %
+     - 12.166
+     - 12.251
+     - 0.70 %
      - 0.871
      - 0.864
    * - ff_hot
      - 0, 8
-     - 10.476
-     - 10.578
-     - 0.98 %
-     - 0.666
-     - 0.660
+     - 10.657
+     - 10.761
+     - 0.97 %
+     - 0.667
+     - 0.661
    * - ff_hot
      - 7, 8
-     - 10.778
-     - 10.907
-     - 1.19 %
-     - 1.133
+     - 10.973
+     - 11.105
+     - 1.20 %
+     - 1.134
      - 1.130
 
 At the ends of both ranges the model's error stays within 0.4 % of its error at TAU 3 and gain
-code 8 (0.77 %, 0.50 % and 0.87 %), so the laws add little to the model's own offset. Note
+code 8 (0.78 %, 0.51 % and 0.87 %), so the laws add little to the model's own offset. Note
 that the model reads the gain 0.3 % to 1.2 % high everywhere. A trim on the model therefore
 settles up to one gain code below the transistor trim where the transistor gain falls near the
-middle between two codes. The nominal model picks gain codes 9, 14 and 3 at tt, ss_cold and
-ff_hot (Linearity, below), where the transistor trim picked 9, 15 and 4 (linearity bench at tt,
-trim bench at ss_cold and ff_hot, CI run of commit dfe15c2).
+middle between two codes. The nominal model picks gain codes 8, 13 and 2 at tt, ss_cold and
+ff_hot (Linearity, below), where the transistor trim picks 8, 14 and 3 (trim bench, extracted
+csa, on commit 59cc05b with the fixed trim unit on OUTP).
 
 Spread
 ~~~~~~
@@ -528,23 +528,23 @@ folder, and the model card at the held codes is ``linearity_model.spice``.
      - Peaking at 20 fC
      - Transistor INL
    * - tt
-     - 3, 9
-     - 10.057
-     - −0.56
-     - 0.111 %
+     - 3, 8
+     - 10.059
+     − −0.55
+     - 0.110 %
      - 1.030 µs
      - 0.12 %
    * - ss_cold
-     - 1, 14
-     - 9.946
-     - −0.70
-     - 0.141 %
+     - 1, 13
+     - 9.948
+     − −0.69
+     - 0.140 %
      - 1.030 µs
      - 0.20 %
    * - ff_hot
-     - 5, 3
-     - 9.888
-     - −0.36
+     - 5, 2
+     - 9.891
+     − −0.36
      - 0.073 %
      - 0.994 µs
      - 0.10 %
@@ -571,40 +571,40 @@ the two CMON ramps, in 8 rounds of at most 201 model instances (9 at ff_hot).
      - ss_cold
      - ff_hot
    * - Nominal die, TAU and gain code
-     - 3, 9
-     - 1, 14
-     - 5, 3
+     - 3, 8
+     - 1, 13
+     - 5, 2
    * - Nominal die, gain and peaking time
-     - 10.026 mV/fC, 1.030 µs
-     - 9.906 mV/fC, 1.030 µs
-     - 9.872 mV/fC, 0.994 µs
+     - 10.028 mV/fC, 1.030 µs
+     - 9.909 mV/fC, 1.030 µs
+     - 9.874 mV/fC, 0.994 µs
    * - TAU codes of the 200 dies
      - 3: 200
      - 1: 200
      - 5: 200
    * - Gain codes of the 200 dies
-     - 8: 26, 9: 173, 10: 1
-     - 13: 1, 14: 96, 15: 103
-     - 3: 109, 4: 91
+     - 7: 28, 8: 172
+     - 12: 1, 13: 101, 14: 98
+     - 2: 112, 3: 88
    * - Gain before trim, mean and sigma (mV/fC)
-     - 9.847, 0.053
-     - 9.023, 0.048
-     - 10.827, 0.058
+     - 10.027, 0.053
+     - 9.190, 0.049
+     - 11.022, 0.059
    * - Trimmed gain, mean and sigma (mV/fC)
-     - 10.001, 0.049
-     - 9.984, 0.051
+     - 10.001, 0.048
+     - 9.983, 0.052
      - 9.959, 0.067
    * - Trimmed gain, lowest and highest (mV/fC)
-     - 9.898, 10.113
-     - 9.885, 10.081
-     - 9.841, 10.079
+     - 9.900, 10.116
+     - 9.888, 10.084
+     - 9.843, 10.082
    * - Peaking time, mean and sigma (µs)
-     - 1.0303, 0.0013
-     - 1.0304, 0.0013
-     - 0.9941, 0.0013
+     - 1.0302, 0.0013
+     - 1.0302, 0.0013
+     - 0.9940, 0.0013
    * - Peaking time, lowest and highest (µs)
-     - 1.027, 1.035
-     - 1.027, 1.035
+     - 1.027, 1.034
+     - 1.027, 1.034
      - 0.991, 0.998
    * - Dies outside 9.7 to 10.3 mV/fC or 0.8 to 1.2 µs
      - 0
@@ -612,18 +612,22 @@ the two CMON ramps, in 8 rounds of at most 201 model instances (9 at ff_hot).
      - 0
    * - Dies at the end of a code range
      - 0
-     - 103 (gain code 15)
+     - 0
      - 0
    * - Trim errors
      - 0
      - 0
      - 0
 
-Every die meets the gain and peaking-time limits at the three corners. At ss_cold 103 of the
-200 dies end at gain code 15, the end of the range. Their trimmed gain lies between 9.96 and
-10.08 mV/fC, so they still meet the limits, but a die whose gain before trim is one step lower
-(about 1.8 %) would be left below its target with no code to spare. Because the model reads
-about 0.5 % high at ss_cold, the transistor channel would end at code 15 more often than the
-model does. The mismatch spread of the gain before trim (0.5 % to 0.6 %) is small against one
-gain step, so the trimmed spread is set by the step, and one TAU code serves every die at each
-corner.
+Every die meets the gain and peaking-time limits at the three corners, and none ends at a
+code end. The mismatch spread of the gain before trim (0.5 % to 0.6 %) is small against one
+gain step of about 1.8 %, so the trimmed spread is set by the step, and one TAU code serves
+every die at each corner.
+
+The first trim record, made on the circuit before one fixed unit of the trim array moved from
+ground to OUTP (commit 59cc05b, benches of commit f2c7d6b on the records branch), failed at
+ss_cold: 103 of the 200 dies ended at gain code 15, the end of the range. Their trimmed gain
+still lay between 9.96 and 10.08 mV/fC, but a die one step lower would have had no code left.
+Codes 8 and 9 took 26 and 173 dies at tt, and codes 3 and 4 took 109 and 91 at ff_hot. The
+fixed unit on OUTP (design failures note, "Gain code at the end of its range at ss_cold") moved
+every corner down by about one code.
