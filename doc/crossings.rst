@@ -8,6 +8,11 @@ extracted and the other blocks as schematics, after the output stage's loop-gain
 the preamplifier's new load. Mismatch rows were left out (``--samples 0``). The run took
 55 minutes on 8 cores.
 
+After this run one fixed unit of the trim array moved from ground to OUTP (commit 17bcda6),
+which raises the gain before trim by about 2 % at every corner. Only the trim bench was run
+again on it, at the two ends of the crossings' gain: it picks gain code 14 at tt_capwcs and 3
+at tt_capbcs, for 10.02 and 10.00 mV/fC. The other rows were not run again at the crossings.
+
 .. list-table:: Corners
    :header-rows: 1
 

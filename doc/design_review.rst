@@ -110,7 +110,7 @@ fix and with the bench or run that covers it. Rows of the project's own sign-off
      - minor
      - The CI budget counted too few runs.
      - About 470 runs in the budget.
-     - ``.ci/run`` prints its own time: 2014 s on a clean clone of commit bb1e2df, on 8 cores, with the drawn preamplifier's checks, the model, logic and flow benches and the four planted faults, over the 30-minute aim. The pulse bench takes about 8,200 of 13,300 CPU-seconds, and the case is listed in ``signoff/pending``.
+     - ``.ci/run`` prints its own time: 1582 s on a clean clone of commit 217d0cd, on 8 cores, with the drawn preamplifier's checks, the model, logic and flow benches and the four planted faults, within the 30-minute aim. It took 2014 s on commit bb1e2df, before each bench's captures shared a seed of the operating point and shortened their records (design failures note, "CI time over 30 minutes").
    * - R1
      - serious
      - Stray capacitance on the CMON pin enters an absolute measurement of the monitor, so

@@ -409,4 +409,6 @@ settle 1 µs and record 6 µs, and the 16 mismatch samples of ``reset_drop_misma
 drop alone, because the baseline over the supply moved to a bench of its own. At tt on one
 core, with the extracted csa of commit c6131fb, the decks of a code run of the pulse bench took
 35 s in place of 52 s, and the csa loop bench 31.5 s in place of 40 s with the same figures.
+``.ci/run`` then took 1582 s on a clean clone of commit 217d0cd, with the spec group at 1229 s
+in place of 1831 s and the planted faults at 280 s in place of 324 s.
 

@@ -148,7 +148,9 @@ Results
 
 The figures below come from ``signoff sim signoff/nepshaper.toml model`` at each corner, with
 the drawn csa extracted and the other blocks as schematics, and from the same bench with
-``--schematic`` at tt. Gains are in mV/fC at 20 fC.
+``--schematic`` at tt, on the circuit before one fixed unit of the trim array moved from ground
+to OUTP. Gains are in mV/fC at 20 fC. With that unit on OUTP the CI run of commit 217d0cd reads
+a gain error of 0.78 %, 0.51 % and 0.87 % at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +551,7 @@ folder, and the model card at the held codes is ``linearity_model.spice``.
      - 0.994 µs
      - 0.10 %
 
-The transistor INL is that of the ``linearity`` bench in the CI run of commit bb1e2df, which
+The transistor INL is that of the ``linearity`` bench in the CI run of commit 217d0cd, which
 fits 7 charges. It includes the preamplifier's own nonlinearity at full scale, which the model
 holds only through the reset's law and the output limit.
 

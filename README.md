@@ -26,7 +26,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of
-commit bb1e2df, with the drawn preamplifier extracted and the shaper, trim array, bias block
+commit 217d0cd, with the drawn preamplifier extracted and the shaper, trim array, bias block
 and injector as schematics; the model row compares the Verilog-A model with that channel.
 The tables are left in build/signoff/nepshaper/spec/table.md and values.csv. Every row of the
 channel's configuration `signoff/nepshaper.toml` is met. The drawn preamplifier's own
@@ -38,30 +38,30 @@ other open budgets stand in `signoff/pending`, which CI prints.
 |---|---|---|---|---|
 | ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 259.3 e | 235.9 e | 296.5 e |
 | gain after trim | 10 mV/fC ± 3 % | 9.95 | 10.04 | 9.95 |
-| gain before trim, middle codes | 8 to 12 mV/fC | 9.79 | 8.97 | 10.70 |
-| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.033 to 1.043 | 1.039 to 1.049 | 0.998 to 1.008 |
+| gain before trim, middle codes | 8 to 12 mV/fC | 9.97 | 9.14 | 10.89 |
+| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.034 to 1.043 | 1.040 to 1.050 | 0.999 to 1.008 |
 | integral nonlinearity, 0 to 50 fC | ≤ 1 % | 0.12 % | 0.20 % | 0.10 % |
 | undershoot at 50 fC | ≤ 2 % | 0.03 % | 0.16 % | 0.00 % |
 | undershoot at 50 fC, 16 mismatch samples | ≤ 2 % | 0.17 % | | |
-| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 77.1° | 77.2° | 79.6° |
+| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 75.4° | 75.3° | 78.2° |
 | first-stage phase margin | ≥ 45° | 58.2° | 62.1° | 54.1° |
 | output-stage phase margin, 2 pF | ≥ 45° | 55.7° | 57.6° | 54.0° |
 | supply power, idle | ≤ 1.5 mW | 1.057 mW | | |
 | start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 291 µs | 438 µs | 468 µs |
-| model gain against the transistors, 20 fC | ≤ 2 % | 0.77 % | 0.49 % | 0.87 % |
+| model gain against the transistors, 20 fC | ≤ 2 % | 0.78 % | 0.51 % | 0.87 % |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | chcfg routed: worst slack, violations | ≥ 0 ns, 0 | 0.083 ns, 0 | | |
-| undershoot at 2 fC | ≤ 2 % | 0.00 % | 0.75 % | 0.00 % |
-| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.65 % | | |
-| first-stage loop gain at 325 kHz | ≥ 50 | 67.9 | 77.1 | 54.9 |
+| undershoot at 2 fC | ≤ 2 % | 0.03 % | 0.74 % | 0.00 % |
+| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.66 % | | |
+| first-stage loop gain at 325 kHz | ≥ 50 | 68.0 | 77.1 | 54.9 |
 | output-stage loop gain at 325 kHz | ≥ 50 | 70.2 | 72.1 | 68.0 |
-| drop across the reset, idle | ≤ 30 mV | 10.4 mV | 7.0 mV | 9.1 mV |
+| drop across the reset, idle | ≤ 30 mV | 10.4 mV | 7.0 mV | 9.0 mV |
 | drop across the reset at 1.08 V, 16 mismatch samples | ≤ 30 mV | | | 18.6 to 26.9 mV |
 | OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 24.1 mV | 20.1 mV | 30.0 mV |
 | first-stage headroom at 50 fC | ≥ 150 mV | 291 mV | 358 mV | 208 mV |
 | smallest Vds − Vdsat in the shaper stages, 50 fC | ≥ 50 mV | 137.0 mV | 111.1 mV | 53.0 mV |
 | smallest Vds − Vdsat of the preamplifier's folded cascode, 50 fC | ≥ 50 mV | 55.6 mV | 47.5 mV | 51.6 mV |
-| test pulse after a short CAL | ≤ 0.5 % | 0.020 % | 0.012 % | 0.015 % |
+| test pulse after a short CAL | ≤ 0.5 % | 0.002 % | 0.012 % | 0.002 % |
 
 The logic and flow rows sit at one corner, because the RTL and the kit's own Liberty corners
 carry them. The rows from the 2 fC undershoot down are rows of the project's own that carry
@@ -69,7 +69,7 @@ findings of the design review (Design review); the cascode margin belongs to the
 preamplifier's configuration and misses at ss_cold. The noise shares and the floor that the
 front end sets are in the note "Noise floor". Every row was also run once outside CI at seven
 crossings of the supply, temperature and passive ranges, with the extracted preamplifier, and
-is met there (note "Crossings"). CI took 2014 s on 8 cores, over its 30-minute aim (see `signoff/pending`).
+is met there (note "Crossings"). CI took 1582 s on 8 cores, within its 30-minute aim.
 
 ![Output pulse](doc/channel_pulse.png)
 
@@ -138,6 +138,7 @@ make model    # compiles the Verilog-A channel model into build/model/nepshaper.
 make crossings   # shortest bench of each row at the crossings of the ranges, outside CI
 make layout-png  # rewrites doc/csa_layout.png
 make datasheet-runs datasheet-plots datasheet-table   # the datasheet's record runs, curves and table, outside CI
+make model-records  # the model's linearity in 0.5 fC steps and the trim of 200 drawn dies, outside CI
 ```
 
 `.ci/run` installs the Python packages and runs `make test`.
@@ -149,7 +150,7 @@ make datasheet-runs datasheet-plots datasheet-table   # the datasheet's record r
 | spice/ | one subcircuit a block: csa, trimcap, stage1, stage2, bias, injector, and the parents chan and nepshaper |
 | benches/ | the shared bench fixture, the power deck, the preamplifier's loop and swing decks, and the crossing and datasheet configurations |
 | layout/ | the drawing script of the preamplifier and its picture |
-| nepshaper/ | command benches, ngspice runs, measurements, the trim procedure, the model bench and the datasheet's record runs |
+| nepshaper/ | command benches, ngspice runs, measurements, the trim procedure, the model bench, the model's long records and the datasheet's record runs |
 | model/ | the Verilog-A channel model |
 | logic/ | the configuration logic chcfg, its testbench, reset test and d_cosim wrapper, and their runner |
 | flow/ | the OpenROAD flow settings, constraints and runner for chcfg |
