@@ -396,7 +396,8 @@ CI time over 30 minutes
 
 ``.ci/run`` took 2014 s on commit bb1e2df and 2232 s on commit cafaa60, over the 30 minutes
 that the CI may take on 8 cores. The spec group kept all eight workers busy for about
-1,800 s, and the pulse bench took about 9,100 of its 14,100 CPU-seconds. Each capture solved
+1,800 s, and the pulse bench took about 9,100 of its 14,100 CPU-seconds (times of the run
+folders of the CI run of commit cafaa60). Each capture solved
 its operating point from a cold start under dynamic gmin stepping, about half of the capture's
 time, and each capture of a trim step ran 12 µs after 3 µs of settling, where the figures lie
 in the first 1.3 µs after the charge.

@@ -413,7 +413,9 @@ in ``benches/datasheet.toml`` makes ``--samples 8`` run it under 8 mismatch samp
 at tt (``make model-spread``, run folders ``build/records/model_spread.tt/spec/model_spread/
 tt_sample_N``). ``python3 -m nepshaper.model_records spread FOLDER`` gives the mean and sigma
 of every card below the folder. The sigmas below are those of the dies, and they are held in
-``RELATIVE`` and ``ABSOLUTE`` of the module.
+``RELATIVE`` and ``ABSOLUTE`` of the module. They come from a run on the circuit of commit
+59cc05b, before one fixed unit of the trim array moved from ground to OUTP, and were not made
+again after it.
 
 .. list-table::
    :header-rows: 1

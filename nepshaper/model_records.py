@@ -37,8 +37,9 @@ LAW_CODES = ((TAU_CODE, 0), (TAU_CODE, 15), (0, GAIN_CODE), (7, GAIN_CODE), (TAU
 # mismatch library
 MIM_MISMATCH = 0.01
 
-# die-to-die sigma of the parameters, from 8 mismatch samples at tt (make model-spread), as a
-# share of the value, or in volts and seconds for those that are signed or sit near a rail
+# die-to-die sigma of the parameters, from 8 mismatch samples at tt (make model-spread on the
+# circuit of commit 59cc05b, before the fixed trim unit moved to OUTP), as a share of the
+# value, or in volts and seconds for those that are signed or sit near a rail
 RELATIVE = {
     "cf": 0.00071, "zout": 0.0038, "isat": 0.0906, "vsat": 0.0122, "idc": 0.00283,
     "npz": 0.0709, "vslope": 0.0886, "csig": 0.00015, "cvss": 0.00048, "rd": 0.00363,
