@@ -19,6 +19,7 @@ SHAPING_HZ = 325e3
 GAIN_CHARGE_FC = 20.0
 LINEARITY_FC = (2.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0)
 LOOP_CODES = (0, 8, 15)
+DETECTORS = (5e-12, 1e-12, 10e-12)
 SUPPLIES_V = (1.08, 1.2, 1.32)
 BASELINE_SHARE = 0.7
 V1 = "v(xdut.xchan.v1)"
@@ -84,10 +85,18 @@ def bench_channel(corner, args):
 
 
 def bench_trim(corner, args):
-    cdet = capacitance(args.cdet)
-    result = trimmed(corner, cdet)
-    gain, _ = gain_at(Channel(corner, cdet), result.tau_code, result.gain_code)
-    report("gain_mv_fc", gain)
+    """Trim with 5 pF on IN, then the gain and peaking time at the detector's ends with the
+    codes held."""
+    result = trimmed(corner)
+    gains = {}
+    for cdet in DETECTORS:
+        gain, found = gain_at(Channel(corner, cdet, prefix=f"cdet{cdet * 1e12:.0f}p_"),
+                              result.tau_code, result.gain_code)
+        gains[cdet] = gain
+        label = "" if cdet == 5e-12 else f"_{cdet * 1e12:.0f}p"
+        report(f"gain{label}_mv_fc", gain)
+        report(f"tpeak{label}_us", found.peaking_time_s * 1e6)
+    report("gain_cdet_spread_pct", (max(gains.values()) - min(gains.values())) / gains[5e-12] * 100, 3)
 
 
 def bench_cal_width(corner, args):
