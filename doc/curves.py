@@ -132,6 +132,23 @@ def enc_cdet(records, values):
     save(figure, "enc_cdet.png")
 
 
+def gain_cdet(records, values):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+    for netlist, style in zip(NETLISTS, ("o--", "s-")):
+        table = records.table("enc_cdet", "tt", netlist, "enc_cdet.txt")
+        axes[0].plot(table["cdet_pf"], table["gain_mv_fc"], style, markersize=3, label=f"{netlist} csa")
+        axes[1].plot(table["cdet_pf"], table["tpeak_us"], style, markersize=3, label=f"{netlist} csa")
+    for level in (9.7, 10.3):
+        axes[0].axhline(level, color="grey", linewidth=0.5)
+    axes[0].set_ylabel("gain after trim (mV/fC)")
+    axes[1].set_ylabel("peaking time (µs)")
+    for panel in axes:
+        panel.set_xlabel("detector capacitance (pF)")
+    axes[0].legend(fontsize=6)
+    figure.suptitle("enc_cdet bench, tt, 20 fC, codes trimmed at 5 pF and held", fontsize=7)
+    save(figure, "gain_cdet.png")
+
+
 def shares(path, netlist):
     inputs = input_devices(netlist)
     power = {}
@@ -205,6 +222,7 @@ CURVES = {
     "drift": drift,
     "linearity": linearity,
     "enc_cdet": enc_cdet,
+    "gain_cdet": gain_cdet,
     "noise_shares": noise_shares,
     "mismatch": mismatch,
 }

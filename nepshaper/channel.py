@@ -109,7 +109,7 @@ class Channel:
     def transient(self, name, setup, body, stop, probes, step=5e-9, maxstep=20e-9, fixture=FIXTURE,
                   seeded=True):
         run = self._run(name)
-        seed = self.seed if seeded else None
+        seed = self.seed.at(setup.tau_code) if seeded else None
         control = (f"save {' '.join(probes)}\n"
                    f"tran {step:.3g} {stop:.6g} 0 {maxstep:.3g}\n"
                    f"wrdata {name}.txt {' '.join(probes)}")
@@ -240,10 +240,11 @@ class Channel:
         # a summary interval past the last point makes ngspice keep each device's total
         control = (f"noise v(OUT) iq dec 20 {low:g} {high:g} 100000\n"
                    "setplot noise2\nprint all")
-        text = run.deck(body, self.seed.control(control, transient=False), setup.params(self.corner),
-                        f"noise at {self.corner.name}", self.seed)
+        seed = self.seed.at(tau_code)
+        text = run.deck(body, seed.control(control, transient=False), setup.params(self.corner),
+                        f"noise at {self.corner.name}", seed)
         log = run.simulate(text)
-        self.seed.take(run.folder, self.corner.vdd)
+        seed.take(run.folder, self.corner.vdd)
         from nepshaper.sim import parse_prints
 
         values = parse_prints(log)

@@ -56,23 +56,27 @@ def bench_drift(corner, args):
 
 
 def bench_enc_cdet(corner, args):
-    """ENC against detector capacitance with the codes trimmed at 5 pF and held."""
+    """ENC, gain and peaking time against detector capacitance with the codes trimmed at 5 pF
+    and held."""
     result = trimmed(corner)
     rows = []
     for cdet_pf in DETECTORS_PF:
         label = f"{cdet_pf:g}p".replace(".", "p")
         channel = Channel(corner, cdet_pf * 1e-12, prefix=f"cdet{label}_")
-        gain, _ = gain_at(channel, result.tau_code, result.gain_code)
+        gain, found = gain_at(channel, result.tau_code, result.gain_code)
+        tpeak_us = found.peaking_time_s * 1e6
         rms_v, parts, _ = channel.noise(result.tau_code, result.gain_code)
         per_electron_v = gain * ELECTRON_FC * 1e-3
         enc = rms_v / per_electron_v
         report(f"enc_{label}_e", enc, 4)
-        rows.append((cdet_pf, gain, enc))
+        report(f"gain_{label}_mv_fc", gain)
+        report(f"tpeak_{label}_us", tpeak_us)
+        rows.append((cdet_pf, gain, enc, tpeak_us))
         (corner.workdir / f"noise_parts_{label}.txt").write_text("".join(
             f"{name} {value / per_electron_v:.4g}\n"
             for name, value in sorted(parts.items(), key=lambda item: -item[1])))
     np.savetxt(corner.workdir / "enc_cdet.txt", np.array(rows),
-               header="cdet_pf gain_mv_fc enc_e", comments="", fmt="%.6g")
+               header="cdet_pf gain_mv_fc enc_e tpeak_us", comments="", fmt="%.6g")
 
 
 BENCHES = {

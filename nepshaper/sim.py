@@ -142,6 +142,9 @@ class Run:
         # a 1 tohm shunt on every node keeps the first matrix regular; without it the
         # operating point failed at ss_cold on inner nodes of the stage 1 resistors
         lines += [".option rshunt=1e12"]
+        # the looser pivot choice lets source stepping solve stage 1 at TAU code 6 at ff,
+        # where the default pivots fail every stepping method from a cold start
+        lines += [".option pivtol=1e-10 pivrel=1e-2"]
         if seed is not None:
             lines += seed.nodesets()
         # where gmin and source stepping fail, ngspice takes the end of a short transient as the
@@ -208,6 +211,15 @@ class Seed:
         self.prefix = prefix
         self.skip = tuple(skip)
         self.values = {}
+        self.codes = {}
+
+    def at(self, code):
+        """The seed of the decks at one time-constant code, taken from the first of them.
+        Seeded from another code's levels, stage 1 at TAU code 6 at ff failed every stepping
+        method and fell back to the 3 ms transient start (trim captures at ff, 1.2 V, 27 C)."""
+        if code not in self.codes:
+            self.codes[code] = Seed(self.prefix, self.skip)
+        return self.codes[code]
 
     def control(self, analysis, transient=True):
         """The deck's analysis commands, with those that write the seed while none is held."""

@@ -53,3 +53,13 @@ def test_missing_or_foreign_raw_fails(tmp_path):
     write_raw(tmp_path / "seed.raw", NAMES[:2], [[0.0, 0.7]], flags="complex")
     with pytest.raises(SimulationError, match="complex"):
         read_first_point(tmp_path / "seed.raw")
+
+
+def test_each_code_has_a_seed_of_its_own(tmp_path):
+    seed = Seed(skip=("xdut.xchan.xtrim.",))
+    write_raw(tmp_path / "seed.raw", NAMES, [[0.0, 0.7, 0.6, 0.7, 1.2, 0.4, 1e-3, 0.75]])
+    seed.at(3).take(tmp_path, vdd=1.2)
+    assert seed.at(3).values == {"xdut.xchan.outp": 0.6, "xdut.xchan.vref1": 0.75}
+    assert seed.at(6).values == {}
+    assert seed.at(6).control("tran 1n 1u") == "save all\ntran 1n 1u\nwrite seed.raw"
+    assert seed.at(3).skip == seed.at(6).skip == ("xdut.xchan.xtrim.",)
