@@ -117,8 +117,9 @@ class Channel:
             control = seed.control(control)
         text = run.deck("\n".join([TOP, fixture, body, TRANSIENT]), control,
                         setup.params(self.corner), f"{name} at {self.corner.name}", seed)
-        run.simulate(text)
+        log = run.simulate(text)
         if seed is not None:
+            seed.judge(log)
             seed.take(run.folder, self.corner.vdd)
         return run.table(f"{name}.txt")
 
@@ -244,6 +245,7 @@ class Channel:
         text = run.deck(body, seed.control(control, transient=False), setup.params(self.corner),
                         f"noise at {self.corner.name}", seed)
         log = run.simulate(text)
+        seed.judge(log)
         seed.take(run.folder, self.corner.vdd)
         from nepshaper.sim import parse_prints
 

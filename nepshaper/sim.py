@@ -212,22 +212,31 @@ class Seed:
         self.skip = tuple(skip)
         self.values = {}
         self.codes = {}
+        self.dropped = False
 
     def at(self, code):
         """The seed of the decks at one time-constant code, taken from the first of them.
         Seeded from another code's levels, stage 1 at TAU code 6 at ff failed every stepping
-        method and fell back to the 3 ms transient start (trim captures at ff, 1.2 V, 27 C)."""
+        method (trim captures at ff, 1.2 V, 27 C)."""
         if code not in self.codes:
             self.codes[code] = Seed(self.prefix, self.skip)
         return self.codes[code]
 
     def control(self, analysis, transient=True):
         """The deck's analysis commands, with those that write the seed while none is held."""
-        if self.values:
+        if self.values or self.dropped:
             return analysis
         if transient:
             return f"save all\n{analysis}\nwrite {self.raw}"
         return f"op\nwrite {self.raw}\n{analysis}"
+
+    def judge(self, log):
+        """Drop the seed for the rest of the bench once a seeded deck needed the transient start.
+        Stage 1 at TAU code 6 at ff solves from a cold start, but from its own seed it failed
+        every stepping method, and each such deck took the 3 ms transient start."""
+        if self.values and "Transient op started" in log:
+            self.values = {}
+            self.dropped = True
 
     def nodesets(self):
         return [f".nodeset v({name})={value:.9g}" for name, value in sorted(self.values.items())]
@@ -236,7 +245,7 @@ class Seed:
         """Keep the nets of the first point that the deck in folder wrote, but those within
         rail (V) of 0 or vdd, and remove the file. Later decks change nothing."""
         path = Path(folder) / self.raw
-        if self.values:
+        if self.values or self.dropped:
             return
         if not path.is_file():
             raise SimulationError(f"seed: {path} was not written")

@@ -63,3 +63,16 @@ def test_each_code_has_a_seed_of_its_own(tmp_path):
     assert seed.at(6).values == {}
     assert seed.at(6).control("tran 1n 1u") == "save all\ntran 1n 1u\nwrite seed.raw"
     assert seed.at(3).skip == seed.at(6).skip == ("xdut.xchan.xtrim.",)
+
+
+def test_seed_dropped_after_a_transient_start(tmp_path):
+    seed = Seed()
+    write_raw(tmp_path / "seed.raw", NAMES[:3], [[0.0, 0.7, 0.6]])
+    seed.take(tmp_path, vdd=1.2)
+    seed.judge("Note: Dynamic gmin stepping completed")
+    assert seed.nodesets() == [".nodeset v(xdut.xchan.outp)=0.6"]
+    seed.judge("Warning: source stepping failed\nNote: Transient op started")
+    assert seed.nodesets() == []
+    assert seed.control("tran 1n 1u") == "tran 1n 1u"
+    seed.take(tmp_path / "elsewhere", vdd=1.2)
+    assert seed.values == {}
