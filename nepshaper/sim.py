@@ -19,6 +19,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+# where gmin and source stepping fail, ngspice takes the end of a transient as the operating
+# point. 10 us of it left the preamplifier unstarted at ss_cold, so the full start runs for
+# 3 ms, which costs about 150 s a deck. A deck first runs with a 1 us start, which only
+# marks the failure, and is run again with the shunt on every node moved either way, since
+# stage 1 at TAU code 6 at ff, 1.2 V and 27 C failed every stepping method at some gain codes
+# and passed with such a change (trim captures at ff). The full start is the last rung.
+SHORT_START = "optran 1 1 1 1u 1u 0"
+FULL_START = "optran 1 1 1 1u 3m 0"
+TRANSIENT_START = "Transient op started"
+SHUNT = ".option rshunt=1e12"
+STARTS = [("", ""), (SHUNT, ".option rshunt=5e11"), (SHUNT, ".option rshunt=2e12"),
+          (SHORT_START, FULL_START)]
+
+
 @dataclass
 class Corner:
     name: str
@@ -141,21 +155,30 @@ class Run:
         lines += [f".param {key}={value:.9g}" for key, value in params.items()]
         # a 1 tohm shunt on every node keeps the first matrix regular; without it the
         # operating point failed at ss_cold on inner nodes of the stage 1 resistors
-        lines += [".option rshunt=1e12"]
+        lines += [SHUNT]
         # the looser pivot choice lets source stepping solve stage 1 at TAU code 6 at ff,
         # where the default pivots fail every stepping method from a cold start
         lines += [".option pivtol=1e-10 pivrel=1e-2"]
         if seed is not None:
             lines += seed.nodesets()
-        # where gmin and source stepping fail, ngspice takes the end of a short transient as the
-        # operating point; 10 us of it left the preamplifier unstarted at ss_cold, so it runs
-        # for 3 ms, past the slowest start-up
         lines += [body.strip(), ".control", "set num_threads=1", "set wr_singlescale",
-                  "set wr_vecnames", "option numdgt=9", "optran 1 1 1 1u 3m 0", control.strip(),
+                  "set wr_vecnames", "option numdgt=9", SHORT_START, control.strip(),
                   ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def simulate(self, text, timeout=1800):
+        """Run the deck, and again on the ladder of STARTS while its operating point fell back
+        to a transient start. Only the last rung runs the full 3 ms start."""
+        for attempt, (old, new) in enumerate(STARTS):
+            if attempt and old not in text:
+                continue
+            deck = text.replace(old, new)
+            log, returncode = self._ngspice(deck, timeout)
+            if TRANSIENT_START not in log or SHORT_START not in deck:
+                break
+        return self._judge(log, returncode)
+
+    def _ngspice(self, text, timeout):
         path = self.folder / f"{self.name}.sp"
         path.write_text(text)
         try:
@@ -165,15 +188,18 @@ class Run:
             raise SimulationError(f"{self.name}: ngspice timed out") from error
         log = result.stdout + result.stderr
         (self.folder / f"{self.name}.log").write_text(log)
+        return log, result.returncode
+
+    def _judge(self, log, returncode):
         pattern = r"\berror\b|fatal|timestep too small|aborted|non-increasing"
         # a singular first matrix is a failure only when gmin stepping did not recover it
         if "stepping completed" not in log:
             pattern += "|singular"
         problems = [line for line in log.splitlines()
                     if re.search(pattern, line, re.I) and "no error" not in line.lower()]
-        if result.returncode != 0 or problems:
+        if returncode != 0 or problems:
             raise SimulationError(f"{self.name}: ngspice failed in {self.folder}: "
-                                  + "; ".join(problems[:5] or [f"exit {result.returncode}"]))
+                                  + "; ".join(problems[:5] or [f"exit {returncode}"]))
         return log
 
     def table(self, filename):
