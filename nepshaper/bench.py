@@ -32,6 +32,13 @@ def report(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}")
 
 
+def report_tail(name, found):
+    """The tail's size, and its share with the sign, positive along the pulse."""
+    report(f"{name}_pct", found.magnitude_pct, 4)
+    report(f"{name}_signed_pct", found.share_pct, 4)
+    report(f"{name}_at_us", found.time_s * 1e6, 4)
+
+
 def optional_code(text):
     """A code from the row, or None where the row sets none."""
     if not text:
@@ -139,6 +146,7 @@ def bench_pulse(corner, args):
     report("outp_min_v", float(np.min(table[OUTP])), 4)
     report("tpeak_us", found.peaking_time_s * 1e6)
     report("undershoot_pct", measure.undershoot_pct(capture, window_s=300e-6), 4)
+    report_tail("tail", measure.tail(capture))
 
     # saturation of the stages over rest and pulse
     device, margin = measure.saturation_margin(
@@ -151,6 +159,7 @@ def bench_pulse(corner, args):
     if trimmed_codes:
         small, _ = channel.detector(SMALL_FC * 1e-15, tau_code, code, record=300e-6)
         report("undershoot_small_pct", measure.undershoot_pct(small, window_s=300e-6), 4)
+        report_tail("tail_small", measure.tail(small))
 
 
 def bench_linearity(corner, args):

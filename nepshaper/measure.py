@@ -8,6 +8,9 @@ import numpy as np
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9}
 FLAT_TOP = 0.002
 FLAT_SHARE = 0.3
+# the tail is judged from 6 peaking times after the charge, because the channel's own pulse
+# is still 16 % of its peak at 3 peaking times and 0.06 % at 6 (20 fC at tt)
+TAIL_START = 6.0
 
 
 class MeasurementError(ValueError):
@@ -27,6 +30,16 @@ class Peak:
     time_s: float
     peaking_time_s: float
     baseline_v: float
+
+
+@dataclass(frozen=True)
+class Tail:
+    share_pct: float
+    time_s: float
+
+    @property
+    def magnitude_pct(self):
+        return abs(self.share_pct)
 
 
 @dataclass(frozen=True)
@@ -195,6 +208,31 @@ def undershoot_pct(capture, window_s=None, polarity=-1, baseline_window_s=None):
         raise MeasurementError("no samples between the peak and the end of the undershoot window")
     excursion = float(np.max(polarity * (found.baseline_v - v[after])))
     return max(excursion, 0.0) / found.amplitude_v * 100.0
+
+
+def tail(capture, start_peaks=TAIL_START, polarity=-1, baseline_window_s=None):
+    """Largest excursion from the baseline either way, from start_peaks peaking times
+    after t0 to the end of the record, in percent of the peak amplitude.
+
+    share_pct is positive along the pulse and negative against it; time_s is taken
+    from t0.
+    """
+    t, v, t0 = _checked(capture)
+    found = peak(capture, polarity, None, baseline_window_s)
+    start = t0 + _number(start_peaks, "tail start") * found.peaking_time_s
+    if start <= found.time_s:
+        raise MeasurementError("the tail window starts before the peak")
+    if t[-1] <= start:
+        raise MeasurementError(
+            f"the record ends {(t[-1] - t0) * 1e6:.4g} us after t0, before the tail window at "
+            f"{(start - t0) * 1e6:.4g} us")
+    inside = np.flatnonzero(t >= start)
+    if inside.size < 3:
+        raise MeasurementError(f"{inside.size} samples in the tail window, at least 3 are needed")
+    along = polarity * (v[inside] - found.baseline_v)
+    index = int(inside[np.argmax(np.abs(along))])
+    share = polarity * (v[index] - found.baseline_v) / found.amplitude_v * 100.0
+    return Tail(float(share), float(t[index] - t0))
 
 
 # transfer

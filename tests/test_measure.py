@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from nepshaper.measure import (Capture, MeasurementError, baseline, linearity, peak, peaking_time,
-                               phase_margin, ramp_capacitance, settling_time, undershoot_pct, worst)
+                               phase_margin, ramp_capacitance, settling_time, tail, undershoot_pct,
+                               worst)
 
 from synthetic import crrc2, pulse_capture, ramp_capture, read_case, uneven_grid
 
@@ -35,6 +36,7 @@ CAPTURE_FUNCTIONS = {
     "peak": peak,
     "peaking_time": lambda capture: peaking_time(capture, "us"),
     "undershoot_pct": undershoot_pct,
+    "tail": tail,
     "settling_time": lambda capture: settling_time([capture], 1e-3),
     "ramp_capacitance": lambda capture: ramp_capacitance(capture, 1e-6),
 }
@@ -177,6 +179,79 @@ def test_undershoot_ignores_tail_on_pulse_side():
 def test_undershoot_window_before_peak():
     with pytest.raises(MeasurementError, match="ends before the peak"):
         undershoot_pct(undershoot_capture(0.005), window_s=0.5e-6)
+
+
+# tail
+
+def bump(t, centre, width, amplitude):
+    return amplitude * np.exp(-0.5 * ((t - centre) / width) ** 2)
+
+
+def tail_capture(bumps=(), polarity=-1, stop=60e-6):
+    """50 mV pulse of 1 us peaking time at 1 us, with (centre, width, volts) bumps along it."""
+    t = uneven_grid(0.0, stop, 10e-9)
+    pulse = crrc2(t, 1e-6, 0.5e-6, 0.05) + sum(bump(t, *each) for each in bumps)
+    return Capture(t, 0.6 + polarity * pulse, 1e-6)
+
+
+@pytest.mark.parametrize("polarity", [-1, 1])
+def test_tail_along_the_pulse(polarity):
+    found = tail(tail_capture([(20e-6, 4e-6, 2.5e-3)], polarity), polarity=polarity)
+    assert found.share_pct == pytest.approx(5.0, abs=1e-3)
+    assert found.magnitude_pct == pytest.approx(5.0, abs=1e-3)
+    assert found.time_s == pytest.approx(19e-6, abs=20e-9)
+
+
+@pytest.mark.parametrize("polarity", [-1, 1])
+def test_tail_against_the_pulse(polarity):
+    found = tail(tail_capture([(30e-6, 4e-6, -1e-3)], polarity), polarity=polarity)
+    assert found.share_pct == pytest.approx(-2.0, abs=1e-3)
+    assert found.magnitude_pct == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("along, against, expected", [(1.5e-3, -2e-3, -4.0), (2e-3, -1.5e-3, 4.0)])
+def test_tail_keeps_the_larger_side(along, against, expected):
+    early_along = tail(tail_capture([(15e-6, 3e-6, along), (40e-6, 3e-6, against)]))
+    early_against = tail(tail_capture([(15e-6, 3e-6, against), (40e-6, 3e-6, along)]))
+    assert early_along.share_pct == pytest.approx(expected, abs=1e-3)
+    assert early_against.share_pct == pytest.approx(expected, abs=1e-3)
+
+
+def test_tail_window_starts_after_six_peaking_times():
+    # a bare CR-RC2 pulse is (x/2)^2 exp(2 - x) of its peak at x = t/tau, so 36 exp(-10)
+    # at 6 peaking times and 9 exp(-4) at 3; the first sample of the window lies up to 14 ns
+    # late, where the pulse falls 2 % in that time
+    capture = tail_capture()
+    assert tail(capture).share_pct == pytest.approx(36 * math.exp(-10) * 100, rel=3e-2)
+    assert tail(capture).time_s == pytest.approx(6e-6, abs=20e-9)
+    assert tail(capture, start_peaks=3).share_pct == pytest.approx(9 * math.exp(-4) * 100, rel=3e-2)
+
+
+def test_tail_bump_before_the_window_is_left_out():
+    found = tail(tail_capture([(4e-6, 0.3e-6, -5e-3)]))
+    assert found.magnitude_pct < 0.2
+
+
+def test_tail_of_a_pulse_of_the_wrong_polarity():
+    with pytest.raises(MeasurementError, match="wrong polarity"):
+        tail(tail_capture([(20e-6, 4e-6, 2.5e-3)], polarity=1))
+    with pytest.raises(MeasurementError, match="wrong polarity"):
+        tail(tail_capture(polarity=-1), polarity=1)
+
+
+def test_tail_of_a_short_record():
+    with pytest.raises(MeasurementError, match="before the tail window"):
+        tail(tail_capture(stop=5e-6))
+    with pytest.raises(MeasurementError, match="at least 3 are needed"):
+        tail(tail_capture(stop=7.01e-6))
+    with pytest.raises(MeasurementError, match="starts before the peak"):
+        tail(tail_capture(), start_peaks=0.5)
+
+
+def test_tail_of_a_flat_line():
+    t = tail_capture().t
+    with pytest.raises(MeasurementError, match="no pulse"):
+        tail(Capture(t, np.full(t.size, 0.6), 1e-6))
 
 
 # linearity
