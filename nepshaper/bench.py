@@ -269,7 +269,6 @@ BENCHES = {
     "pulse": bench_pulse,
     "linearity": bench_linearity,
     "noise": bench_noise,
-    "csa_loop": loop_bench("csa"),
     "sh1_loop": loop_bench("sh1"),
     "sh2_loop": loop_bench("sh2"),
     "startup": bench_startup,

@@ -253,11 +253,10 @@ class Channel:
 
 
 LOOPS = {
-    "csa": {"IN": "IN", "FB": "fb", "SUM1": "sum1", "INM1": "sum1", "SUM2": "sum2", "INM2": "sum2"},
     "sh1": {"IN": "IN", "FB": "IN", "SUM1": "sum1", "INM1": "inm1", "SUM2": "sum2", "INM2": "sum2"},
     "sh2": {"IN": "IN", "FB": "IN", "SUM1": "sum1", "INM1": "sum1", "SUM2": "sum2", "INM2": "inm2"},
 }
-OPENED = {"csa": ("IN", "fb"), "sh1": ("inm1", "sum1"), "sh2": ("inm2", "sum2")}
+OPENED = {"sh1": ("inm1", "sum1"), "sh2": ("inm2", "sum2")}
 PINS = ["IN", "FB", "SUM1", "INM1", "SUM2", "INM2"]
 
 
