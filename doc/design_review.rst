@@ -5,8 +5,8 @@ The plan of the channel was reviewed before design work by reading and hand calc
 a second review of the plan added three cases (R1 to R3). Each finding is kept here with its
 fix and with the bench or run that covers it. Rows of the project's own sign-off configuration
 (``reset_drop``, ``baseline``, ``stage1_headroom``, ``cal_width``, ``stage_saturation``,
-``undershoot_small``, ``undershoot_small_mismatch``, ``shaper1_loop_gain``,
-``shaper2_loop_gain``) carry the findings that have no row of the specification. Where no test exists yet the entry says so, and the item is listed in
+``undershoot_small``, ``undershoot_small_mismatch``, ``tail``, ``tail_small``,
+``shaper1_loop_gain``, ``shaper2_loop_gain``, ``csa_loop_gain``, ``csa_loop_phase``) carry the findings that have no row of the specification. Where no test exists yet the entry says so, and the item is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -232,7 +232,12 @@ RV4).
        than Mf.
      - VREF1 held within a few mV of IN. The copies were not made to follow the trim
        code, because the rows hold at the trimmed codes.
-     - Rows ``undershoot_small`` and ``undershoot_small_mismatch``.
+     - Rows ``undershoot_small`` and ``undershoot_small_mismatch``, which see only the
+       excursion against the pulse, and rows ``tail`` and ``tail_small`` (at most 2 % at 50
+       and 2 fC), which take the largest excursion either way from six peaking times after
+       the charge to the end of the 300 µs record. Pulse bench, extracted csa, commit
+       5b7fd6d: at 2 fC 0.04 % at tt, −0.74 % at ss_cold and +0.84 % at ff_hot (positive
+       along the pulse), at 50 fC 0.04 %, −0.16 % and +0.20 %.
    * - RV3
      - serious
      - With the replica's source following IN, a high IN after the supply ramp gets no

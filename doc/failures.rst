@@ -247,8 +247,9 @@ Open-loop gain and cascode margin
 The design review set two budgets on the preamplifier alone: an open-loop DC gain of at least
 10,000, and at least 50 mV of Vds − Vdsat on every device of the folded cascode (xm1a/b, xmn1,
 xmc1, xmp3, xmp4) at rest and through 50 fC. The testbench benches/csa_swing.sp loads the csa
-as csa_loop.sp does, opens the loop at IN with the voltage probe and reads −v(OUTP)/v(IN) at
-1 Hz (open_loop_gain). It runs 50 fC at 5 µs and prints the lowest margin of each device over
+with the trim array at code 8, the injector, the bias block and Rd at TAU code 3 into a held
+VREF1, opens the loop at IN with the voltage probe and reads −v(OUTP)/v(IN) at 1 Hz
+(open_loop_gain). It runs 50 fC at 5 µs and prints the lowest margin of each device over
 the transient (cascode_margin_mv, row cascode_margin of signoff/csa.toml). The devices are
 found by their nets (nepshaper/probes.py), so the fingers of the extraction are judged too.
 The loop gain at 1 Hz (loop_gain_1hz) reads lower than open_loop_gain, because at 1 Hz the
@@ -413,3 +414,49 @@ core, with the extracted csa of commit c6131fb, the decks of a code run of the p
 ``.ci/run`` then took 1582 s on a clean clone of commit 217d0cd, with the spec group at 1229 s
 in place of 1831 s and the planted faults at 280 s in place of 324 s.
 
+
+Preamplifier loop in the shaping band
+-------------------------------------
+
+The loop deck benches/csa_loop.sp opens the preamplifier's loop between IN and FB inside the
+whole channel and reads its loop gain and phase at 325 and 650 kHz at gain codes 0, 8 and 15.
+With 10 pF the worst loop gain at 325 kHz is 5.07 at tt, 5.94 at ss_cold and 4.24 at ff_hot,
+against at least 10 (row ``csa_loop_gain``), and the loop's phase there lies 37.1°, 40.7° and
+33.4° from −90°, against at most 20° (row ``csa_loop_phase``). With 1 pF the phase lies 41.4°,
+45.1° and 37.7° from −90°. All figures come from the extracted csa on commit 71776a5. OUTP
+drives Csig in series with Rd into the first stage's virtual ground, so that load sets the
+folded cascode's gain in band and leaves the loop's phase near −55°. The fix is a unity-gain
+buffer inside the loop that gives OUTP a low impedance in band, as the architecture's second
+revision describes. Both rows miss until it is in place.
+
+Pole-zero tail over the gain codes
+----------------------------------
+
+The tail rows (``tail`` and ``tail_small``) hold at every CI corner, but at 2 fC the tail
+reaches 0.75 % of the peak against the pulse at ss_cold and 0.84 % along it at ff_hot, over an
+aim of 0.5 % (pulse bench, extracted csa, commit 5b7fd6d). At tt it is 0.04 %. The tail
+follows the gain code and not the corner. With TAU held at the trimmed code, 2 fC read
++1.35, −0.04 and −0.75 % at codes 0, 8 and 14 at ss_cold, and +0.83, +0.06 and −0.85 % at codes
+3, 8 and 15 at ff_hot (100 µs records, extracted csa, commit 71776a5). The gain code moves
+trim units between OUTP and ground, so Csig runs from 43 to 58 units while the reset's 32
+copies stay fixed, and the copies match Csig/Cf only near code 8. The trim picks code 14 at
+ss_cold and 3 at ff_hot.
+
+A difference of drop between Mf and the copies does not cause it. X rests 5.7 mV above IN at
+ss_cold, so the copies carry about twice Mf's current at rest, but in weak inversion the
+conductance that OUTP sees depends only on OUTP's own level. A lone reset device at the
+ss_cold operating point (schematic) gives 15.2 nS from its OUTP end within 0.3 % while its
+other end moves 40 mV either way. A diagnostic run that moved stage 1's reference down by
+5.7 mV, which brought X to within 0.2 mV of IN, changed the 2 fC tail at code 14 from −0.749 to
+−0.756 % and the 50 fC tail from −0.161 to −0.157 % (ss_cold, extracted csa). The channel
+model's 37 effective copies at ss_cold are a fit of the saturated return, where the copies'
+source X does set their current.
+
+Copies in proportion to the code's Csig remove the tail. Four copies added between X and OUTP
+on the reset's gate (36 in all) take the 2 fC tail at code 14 at ss_cold from −0.75 to +0.15 %
+and at code 15 at ff_hot from −0.85 to −0.06 %, and the 50 fC tail to 0.05 % at both (extracted
+csa with the four copies as schematic devices beside it). The fit of both corners gives
+27 + 0.625·code copies. This needs switched copies in the preamplifier, 27 fixed and groups
+of 0.5, 1, 2.5 and 5 copies for the four trim bits, a half copy being two devices in series,
+with each group's gate switched between the reset's gate and VDD by its bit. It has not been
+made.
