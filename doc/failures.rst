@@ -445,8 +445,9 @@ ss_cold and 3 at ff_hot.
 A difference of drop between Mf and the copies does not cause it. X rests 5.7 mV above IN at
 ss_cold, so the copies carry about twice Mf's current at rest, but in weak inversion the
 conductance that OUTP sees depends only on OUTP's own level. A lone reset device at the
-ss_cold operating point (schematic) gives 15.2 nS from its OUTP end within 0.3 % while its
-other end moves 40 mV either way. A diagnostic run that moved stage 1's reference down by
+ss_cold operating point (schematic) gives 15.04 to 15.24 nS from its OUTP end while its other
+end moves 40 mV either way, and 15.16 and 15.19 nS at the drops of Mf and of the copies (8.0
+and 13.8 mV). A diagnostic run that moved stage 1's reference down by
 5.7 mV, which brought X to within 0.2 mV of IN, changed the 2 fC tail at code 14 from −0.749 to
 −0.756 % and the 50 fC tail from −0.161 to −0.157 % (ss_cold, extracted csa). The channel
 model's 37 effective copies at ss_cold are a fit of the saturated return, where the copies'
