@@ -230,9 +230,8 @@ def tail(capture, start_peaks=TAIL_START, polarity=-1, baseline_window_s=None):
     if inside.size < 3:
         raise MeasurementError(f"{inside.size} samples in the tail window, at least 3 are needed")
     along = polarity * (v[inside] - found.baseline_v)
-    index = int(inside[np.argmax(np.abs(along))])
-    share = polarity * (v[index] - found.baseline_v) / found.amplitude_v * 100.0
-    return Tail(float(share), float(t[index] - t0))
+    pick = int(np.argmax(np.abs(along)))
+    return Tail(float(along[pick] / found.amplitude_v * 100.0), float(t[inside[pick]] - t0))
 
 
 # transfer
