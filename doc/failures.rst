@@ -456,8 +456,12 @@ source X does set their current.
 Copies in proportion to the code's Csig remove the tail. Four copies added between X and OUTP
 on the reset's gate (36 in all) take the 2 fC tail at code 14 at ss_cold from −0.75 to +0.15 %
 and at code 15 at ff_hot from −0.85 to −0.06 %, and the 50 fC tail to 0.05 % at both (extracted
-csa with the four copies as schematic devices beside it). The fit of both corners gives
-27 + 0.625·code copies. This needs switched copies in the preamplifier, 27 fixed and groups
-of 0.5, 1, 2.5 and 5 copies for the four trim bits, a half copy being two devices in series,
-with each group's gate switched between the reset's gate and VDD by its bit. It has not been
-made.
+csa with the four copies as schematic devices beside it). Both corners fit
+27 + 0.625·code copies, which is 32 (43 + code)/51. Switched copies were tried on a copy of
+the preamplifier's schematic: 27 fixed copies and groups of 0.5, 1, 2.5 and 5 copies for the
+four trim bits, a half copy being two devices in series, with each group's gate switched
+between the reset's gate and VDD by its bit. The 2 fC tail then reads −0.16 and −0.10 % at
+codes 14 and 8 at ss_cold and −0.18 and −0.16 % at codes 3 and 15 at ff_hot, against −0.81,
+−0.11, +0.74 and −0.99 % with the 32 fixed copies of the same schematic, and the 50 fC tail
+lies within 0.06 % (100 µs records). The change needs the trim code and four gate switches
+inside the preamplifier and a new drawing, so it is not in the design.
