@@ -252,6 +252,48 @@ ff_hot_low, 47.5 mV at ss_bcs (xmp3), 51.8 mV at ff_wcs, 55.6 mV at tt_capwcs an
 49.3 mV at ss_hot_wcs (xmn1) and 56.2 mV at ff_cold_bcs, against the 50 mV of the design
 review. The two misses are listed in ``signoff/pending``.
 
+The rows ``tail`` and ``tail_small`` came after that run. The trimmed part of the pulse bench
+was run for them at every crossing on commit cdc9f8c, extracted, and both rows are met. A
+positive share lies along the pulse. The 2 fC tail follows the trimmed gain code, code 3
+giving it along the pulse and code 14 against it (design failures note, "Pole-zero tail over
+the gain codes").
+
+.. list-table:: Tails (drawn preamplifier extracted, commit cdc9f8c)
+   :header-rows: 1
+
+   * - Crossing
+     - Gain code
+     - ``tail``, 50 fC
+     - ``tail_small``, 2 fC
+   * - ff_hot_low
+     - 3
+     - +0.144 %
+     - +0.552 %
+   * - ss_bcs
+     - 3
+     - +0.179 %
+     - +0.926 %
+   * - ff_wcs
+     - 14
+     - −0.198 %
+     - −0.701 %
+   * - tt_capwcs
+     - 14
+     - −0.165 %
+     - −0.673 %
+   * - tt_capbcs
+     - 3
+     - +0.182 %
+     - +0.818 %
+   * - ss_hot_wcs
+     - 14
+     - −0.164 %
+     - −0.575 %
+   * - ff_cold_bcs
+     - 3
+     - +0.197 %
+     - +0.954 %
+
 At the lowest supply the output carries the specified 0.5 V swing at the trimmed code. A
 higher gain code with 50 fC asks for more, and in pulse runs at ff_hot_low the output stage's
 sink XM7 kept 9.3 mV of Vds − Vdsat at code 9 and left saturation at code 15 (pulse bench,

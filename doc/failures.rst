@@ -434,7 +434,8 @@ Pole-zero tail over the gain codes
 
 The tail rows (``tail`` and ``tail_small``) hold at every CI corner, but at 2 fC the tail
 reaches 0.75 % of the peak against the pulse at ss_cold and 0.84 % along it at ff_hot, over an
-aim of 0.5 % (pulse bench, extracted csa, commit 5b7fd6d). At tt it is 0.04 %. The tail
+aim of 0.5 % (pulse bench, extracted csa, commit 5b7fd6d). At tt it is 0.04 %, and at the
+crossings it reaches 0.95 % at ff_cold_bcs (note "Crossings"). The tail
 follows the gain code and not the corner. With TAU held at the trimmed code, 2 fC read
 +1.35, −0.04 and −0.75 % at codes 0, 8 and 14 at ss_cold, and +0.83, +0.06 and −0.85 % at codes
 3, 8 and 15 at ff_hot (100 µs records, extracted csa, commit 71776a5). The gain code moves
