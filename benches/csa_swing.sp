@@ -1,8 +1,8 @@
-* preamplifier open-loop gain and folded-cascode saturation margin, loaded as in the channel at gain code 8
+* preamplifier open-loop gain and the saturation margin of its folded cascode and buffer, loaded as in the channel at gain code 8
 .include spice/trimcap.spice
 .include spice/injector.spice
 .include spice/bias.spice
-.param cdet=5p
+.param cdet=5p charge_sign=1
 
 vsupply VDD 0 {vdd}
 
@@ -47,10 +47,10 @@ ccall VCALL 0 10p
 ccmon CMON 0 4p
 rcmon CMON 0 1g
 
-* detector with its leakage, and 50 fC in 10 ns at 5 us
+* detector with its leakage, and 50 fC in 10 ns at 5 us, of the signal's sign or the opposite
 cdet IN 0 {cdet}
 ileak 0 IN 100p
-iq 0 IN pwl(0 0 5u 0 5.002u 6.25u 5.008u 6.25u 5.01u 0)
+iq 0 IN pwl(0 0 5u 0 5.002u {6.25u*charge_sign} 5.008u {6.25u*charge_sign} 5.01u 0)
 
 * loop probes, voltage and current injection at the same point
 vprobe IN fb dc 0 ac 1
@@ -60,13 +60,14 @@ iprobe 0 IN dc 0 ac 0
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-* the extraction renames the devices, so the cascode's are found by their nets
+* the extraction renames the devices, so the folded cascode's and the buffer's are found by their nets
 shell PYTHONPATH=$ROOT python3 -m nepshaper.probes cells.spice
 
 op
 let in_outp_mv = 1000*(v(IN) - v(OUTP))
 let in_vref1_mv = 1000*(v(IN) - v(VREF1))
-print in_outp_mv in_vref1_mv
+let buffer_offset_mv = 1000*(v(xdut.Y) - v(OUTP))
+print in_outp_mv in_vref1_mv buffer_offset_mv
 
 * open-loop gain at 1 hz with the voltage probe, and the loop gain from both probes
 ac dec 10 0.1 100k
@@ -83,11 +84,12 @@ meas ac open_loop_gain find amplifier_mag at=1
 meas ac loop_gain_1hz find loop_mag at=1
 
 * rest, then 50 fC
-source cascode_save.ctl
+source csa_save.ctl
 save v(OUTP) v(IN) v(X)
 tran 5n 100u 0 50n
-source cascode_margin.ctl
+source csa_margin.ctl
 meas tran cascode_rest_mv min cascode_all from=0 to=4.9u
+meas tran buffer_rest_mv min buffer_all from=0 to=4.9u
 meas tran outp_min_v min v(OUTP)
 let cascode_xm1_mv = vecmin(cascode_xm1)
 let cascode_xmn1_mv = vecmin(cascode_xmn1)
@@ -95,7 +97,30 @@ let cascode_xmc1_mv = vecmin(cascode_xmc1)
 let cascode_xmp3_mv = vecmin(cascode_xmp3)
 let cascode_xmp4_mv = vecmin(cascode_xmp4)
 let cascode_margin_mv = vecmin(cascode_all)
+let buffer_xqn_mv = vecmin(buffer_xqn)
+let buffer_xqd_mv = vecmin(buffer_xqd)
+let buffer_xqt_mv = vecmin(buffer_xqt)
+let buffer_xqa_mv = vecmin(buffer_xqa)
+let buffer_xqb_mv = vecmin(buffer_xqb)
+let buffer_xqm_mv = vecmin(buffer_xqm)
+let buffer_xqo_mv = vecmin(buffer_xqo)
+let buffer_margin_mv = vecmin(buffer_all)
 print cascode_xm1_mv cascode_xmn1_mv cascode_xmc1_mv cascode_xmp3_mv cascode_xmp4_mv
-print cascode_margin_mv
+print buffer_xqn_mv buffer_xqd_mv buffer_xqt_mv buffer_xqa_mv buffer_xqb_mv buffer_xqm_mv buffer_xqo_mv
+print cascode_margin_mv buffer_margin_mv
+
+* rest, then 50 fC of the opposite sign, which lifts OUTP towards VDD
+* the two sources made the deck circuit 3
+setcirc 3
+alterparam charge_sign=-1
+reset
+source csa_save.ctl
+save v(OUTP) v(IN) v(X)
+tran 5n 40u 0 50n
+source csa_margin.ctl
+meas tran outp_max_v max v(OUTP)
+let cascode_margin_opposite_mv = vecmin(cascode_all)
+let buffer_margin_opposite_mv = vecmin(buffer_all)
+print cascode_margin_opposite_mv buffer_margin_opposite_mv
 .endc
 .end

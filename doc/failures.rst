@@ -413,3 +413,70 @@ core, with the extracted csa of commit c6131fb, the decks of a code run of the p
 ``.ci/run`` then took 1582 s on a clean clone of commit 217d0cd, with the spec group at 1229 s
 in place of 1831 s and the planted faults at 280 s in place of 324 s.
 
+
+Buffer inside the preamplifier's loop
+-------------------------------------
+
+With OUTP driving Csig in series with Rd into a virtual ground, the csa's loop gain at 325 kHz
+was 5.6 with 10 pF at tt and its phase near −55°, so the trimmed gain fell 3.3 % from 5 to
+10 pF. The folded cascode now ends on Y, which carries the dominant pole with Cc, and a
+unity-gain buffer drives OUTP from Y. Every attempt below ran on the schematic of the csa, in
+the csa_loop and csa_swing decks or a copy of them, before the sizes were written into the
+netlist.
+
+An NMOS input pair was not tried. Its tail would keep 0.36 V − Vgs ≈ 0.09 V at ss_cold with
+50 fC, against the 88 mV that the kit's PSP card reports as Vdsat of any PMOS or NMOS at
+−20 °C in weak inversion, so a complementary input stage fails the 50 mV margin at that end
+just as the PMOS pair alone would at the other. The buffer is a PMOS pair with an NMOS mirror,
+sized so that both its tail and its diode-connected output half keep 50 mV over the window.
+
+1. Pair 2000 µm by 0.25 µm and mirror 50 µm by 1 µm, tail 76 µA. The mirror's output device
+   sat 0.45 to 0.75 V above its diode, which put Y 6.5 to 23.5 mV above OUTP (ss_cold to
+   ff_hot) and left xmp4 26 mV at ff_hot. The pair's diode-connected half kept 39 mV at
+   ff_hot, because its Vsg there (0.17 V) is barely above its 0.13 V Vdsat.
+2. Pair 1200 µm by 0.5 µm with a 12 µm by 2 µm mirror: offset 1 to 7 mV, but the tail kept 50,
+   48 and 42 mV at tt, ss_cold and ff_hot.
+3. Pair 1500 to 3000 µm by 0.25 µm: the tail kept 64 mV or more, but the diode half fell to 13
+   to 37 mV at ff_hot. At 0.25 µm the pair's Vsg moves 0.22 V between ss_cold and ff_hot,
+   more than the window leaves. Lengths of 0.5 to 1 µm move it by 0.17 to 0.18 V, which
+   fits.
+4. Pair 1500 µm by 0.5 µm, mirror 12 µm by 2 µm, 60 µA: phase margin 55.7° at tt with 1 pF
+   at gain code 0, with the buffer's closed-loop bandwidth at 24 MHz against a crossover of
+   12 MHz. The mirror in strong inversion (0.31 mS) and the pair's capacitance set that pole.
+5. Tail 80 µA, mirror 32 µm by 1 µm, Cc of 35 µm: 58.2°, 59.1° and 60.9° at ss_cold, tt and
+   ff_hot with 1 pF at code 0, loop gain 12.4 at tt with 10 pF.
+
+The version kept has a tail of 90 µA, a pair of 1800 µm by 0.5 µm, a mirror of 36 and 26 µm by
+1 µm, whose ratio puts Y 2 to 10 mV under OUTP and gives xmp4 its room at ff_hot, and 2 kΩ in
+series with Cc, whose zero near 40 MHz takes back about 8° at the 1 pF crossover. The
+buffer's closed-loop bandwidth is about 37 MHz in the loop at tt with 1 pF at code 0, 2.4 times
+the crossover of 15.5 MHz, short of the three times that the plan asks for. A tail of 100 µA
+moved it only to 42 MHz, because the pair grows with its current at the density that the window
+allows, so the lead zero keeps the phase margin instead.
+
+Operating point of captures at TAU code 6 at ff
+-----------------------------------------------
+
+With the buffer in place, the trim captures at TAU code 6 at ff (1.2 V and 27 °C) fail every
+stepping method from the bench's seed and fall back to the 3 ms transient start, which takes
+about 60 s in place of a few. The same deck from a cold start converges by dynamic gmin
+stepping in 3 s, and the seed with the csa's own nets left out, or with only them, fails the
+same way (trim bench at ff_hot, schematic, on a copy of one capture's deck). The cause is not
+found. The trim still picks its codes, and the bench's time at ff_hot grows by about 3 minutes.
+
+The pair and the tail were also tried in 20 µm fingers, half as many, for a shorter drawing:
+the pair's Vsg rose by about 30 mV and the tail kept 37.8 mV at tt (csa_swing, schematic), so
+the 10 µm fingers stay.
+
+Gain codes after the buffer
+---------------------------
+
+With the buffer the csa no longer loses about 4 % of the charge gain in band, so the gain
+before trim at code 8 rose to 10.64, 9.67 and 11.82 mV/fC at tt, ss_cold and ff_hot, and the
+trim picked gain codes 5, 10 and 0, the last at the end of its range (trim bench, schematic,
+with 42 fixed Csig units and the trim array's fixed unit on OUTP). Three units of 0.16 pF
+left Csig for the VSS share of Ctot, which stays 10 pF: the trim array's fixed unit and two of
+the csa's fixed units, whose places in the drawn array became dummies. The trim then picks
+codes 8 and 13 at tt and ss_cold with gains before trim of 10.02 and 9.11 mV/fC (trim bench,
+schematic). The Csig at the chosen code is the same as before the move, so the pole-zero
+match and the noise at the trimmed code do not change.

@@ -372,8 +372,8 @@ def cap_bank(drawing, channel, cell, x, y, rows, columns, top_net, bottom_net, d
 
 
 def signal_array(drawing, channel, unit, feedback, x, y):
-    """Cf in the middle of the 42 fixed Csig units, with two dummies to fill its row and a ring
-    of dummies around. Every dummy has both plates on OUTP."""
+    """Cf in the middle of the 40 fixed Csig units, with four dummies in its row and a ring of
+    dummies around. Every dummy has both plates on OUTP."""
     pitch, rows, columns = 13.6, 7, 11
     centre_row, centre_column = 3, 5
     size = unit_geometry(unit)
@@ -385,7 +385,7 @@ def signal_array(drawing, channel, unit, feedback, x, y):
         if row == centre_row:
             if column == centre_column:
                 return "Cf"
-            if column in (1, columns - 2):
+            if column in (1, 2, columns - 3, columns - 2):
                 return "dummy"
         return "X"
 

@@ -17,6 +17,8 @@ FULL_SCALE_FC = 50.0
 SMALL_FC = 2.0
 SHAPING_HZ = 325e3
 GAIN_CHARGE_FC = 20.0
+# the trim procedure waits the same 20 us after CAL falls, whose edge injects the opposite charge
+RECOVERY_S = 20e-6
 LINEARITY_FC = (2.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0)
 LOOP_CODES = (0, 8, 15)
 DETECTORS = (5e-12, 1e-12, 10e-12)
@@ -110,6 +112,22 @@ def bench_cal_width(corner, args):
     report("cal_width_error_pct", abs(peaks[2e-6] - peaks[100e-6]) / peaks[100e-6] * 100, 3)
 
 
+def bench_recovery(corner, args):
+    """20 fC a fixed time after 50 fC of the opposite sign, against a lone 20 fC, middle codes."""
+    channel = Channel(corner)
+    report("recovery_delay_us", RECOVERY_S * 1e6, 3)
+    gains = {}
+    for label, earlier in (("lone", (RECOVERY_S, 0.0)), ("after", (RECOVERY_S, -FULL_SCALE_FC * 1e-15))):
+        capture, table = channel.detector(GAIN_CHARGE_FC * 1e-15, TAU_START, GAIN_START,
+                                          earlier=earlier, probes=("v(OUT)", OUTP))
+        found = measure.peak(capture, window_s=6e-6, baseline_window_s=2e-6)
+        gains[label] = found.amplitude_v * 1e3 / GAIN_CHARGE_FC
+        report(f"gain_{label}_mv_fc", gains[label])
+        if label == "after":
+            report("outp_max_v", float(np.max(table[OUTP])), 4)
+    report("recovery_error_pct", abs(gains["after"] - gains["lone"]) / gains["lone"] * 100, 3)
+
+
 def bench_pulse(corner, args):
     code = optional_code(args.code)
     trimmed_codes = code is None
@@ -197,16 +215,27 @@ def loop_bench(loop):
         cdet = capacitance(args.cdet)
         margins = {}
         gains = {}
+        above = {}
+        phase_errors = {}
         for code in LOOP_CODES:
             frequency, gain = loop_gain(corner, loop, code, cdet)
             found = measure.phase_margin(frequency, gain)
-            margins[f"code{code}"] = found.phase_margin_deg
-            gains[f"code{code}"] = measure.loop_gain_at(frequency, gain, SHAPING_HZ)
+            label = f"code{code}"
+            margins[label] = found.phase_margin_deg
+            gains[label] = measure.loop_gain_at(frequency, gain, SHAPING_HZ)
+            above[label] = measure.loop_gain_at(frequency, gain, 2 * SHAPING_HZ)
+            phase = measure.loop_phase_at(frequency, gain, SHAPING_HZ)
+            phase_errors[label] = abs(phase + 90.0)
             report(f"pm_code{code}_deg", found.phase_margin_deg, 4)
             report(f"unity_code{code}_mhz", found.unity_gain_hz / 1e6, 4)
-            report(f"loop_gain_325k_code{code}", gains[f"code{code}"], 4)
+            report(f"loop_gain_325k_code{code}", gains[label], 4)
+            report(f"loop_gain_650k_code{code}", above[label], 4)
+            report(f"loop_phase_325k_code{code}_deg", phase, 4)
         report("pm_deg", measure.worst(margins)[1], 4)
         report("loop_gain_325k", measure.worst(gains)[1], 4)
+        report("loop_gain_650k", measure.worst(above)[1], 4)
+        # distance of the phase at 325 khz from -90 deg, the worst code
+        report("loop_phase_error_325k_deg", measure.worst(phase_errors, lowest=False)[1], 4)
     return bench
 
 
@@ -267,6 +296,7 @@ BENCHES = {
     "dc": bench_dc,
     "baseline": bench_baseline,
     "cal_width": bench_cal_width,
+    "recovery": bench_recovery,
 }
 
 

@@ -149,13 +149,23 @@ class Channel:
         table = self.transient("pulse", setup, body, start + self.record_s, ["v(OUT)"])
         return Capture(table["time"], table["v(OUT)"], start)
 
-    def detector(self, charge, tau_code, gain_code, record=None, probes=("v(OUT)",), vdd=None):
-        """OUT after one detector charge (coulomb) with both codes held."""
+    def detector(self, charge, tau_code, gain_code, record=None, probes=("v(OUT)",), vdd=None,
+                 earlier=None):
+        """OUT after one detector charge (coulomb) with both codes held. With earlier, a
+        (delay, charge) pair, another charge arrives delay before this one, and the 10 ns grid
+        of peak_grid covers this one's peak."""
         from nepshaper.measure import Capture
 
         start = self.settle_s
+        events = [(start, charge)]
+        lines = []
+        if earlier is not None:
+            delay, first = earlier
+            events = [(start, first), (start + delay, charge)]
+            start += delay
+            lines = [peak_grid(start)]
         setup = Setup(gain_code=gain_code, tau_code=tau_code, cdet=self.cdet, vdd=vdd)
-        body = "\n".join([cal_static(0), CMON_STRAY, detector_line([(start, charge)])])
+        body = "\n".join([cal_static(0), CMON_STRAY, detector_line(events), *lines])
         stop = start + (record or self.record_s)
         maxstep = 20e-9 if stop < 50e-6 else 100e-9
         table = self.transient("detector", setup, body, stop, list(probes), maxstep=maxstep)
@@ -357,21 +367,40 @@ def signal_devices(netlist, stages=SIGNAL_STAGES):
 CASCODE = {
     "xm1": ("in", {"f", "vdd"}),
     "xmn1": ("vnb", {"f", "vss"}),
-    "xmc1": ("vcn", {"outp", "f"}),
+    "xmc1": ("vcn", {"y", "f"}),
     "xmp3": ("vpbf", {"pl", "vdd"}),
-    "xmp4": ("vcp", {"outp", "pl"}),
+    "xmp4": ("vcp", {"y", "pl"}),
+}
+
+# the buffer from Y to OUTP, its bias branch included
+BUFFER = {
+    "xqn": ("ibc", {"buffer_bias", "vss"}),
+    "xqd": ("buffer_bias", {"buffer_bias", "vdd"}),
+    "xqt": ("buffer_bias", {"buffer_tail", "vdd"}),
+    "xqa": ("y", {"buffer_mirror", "buffer_tail"}),
+    "xqb": ("outp", {"outp", "buffer_tail"}),
+    "xqm": ("buffer_mirror", {"buffer_mirror", "vss"}),
+    "xqo": ("buffer_mirror", {"outp", "vss"}),
 }
 
 
-def cascode_devices(netlist):
-    """Instance names of the csa's folded-cascode MOS for each device of the schematic, found
-    by their nets so that the fingers of an extraction are found as well."""
-    found = {device: [] for device in CASCODE}
+def csa_devices(netlist, group=CASCODE):
+    """Instance names of the csa's MOS for each device of a group of the schematic, found by
+    their nets so that the fingers of an extraction are found as well."""
+    found = {device: [] for device in group}
     for words in csa_mos(netlist):
-        for device, (gate, ends) in CASCODE.items():
+        for device, (gate, ends) in group.items():
             if words[2] == gate and {words[1], words[3]} == ends:
                 found[device].append((words[0], words[5]))
     missing = [device for device, names in found.items() if not names]
     if missing:
         raise SimulationError(f"no csa device in {netlist} for {', '.join(missing)}")
     return found
+
+
+def cascode_devices(netlist):
+    return csa_devices(netlist, CASCODE)
+
+
+def buffer_devices(netlist):
+    return csa_devices(netlist, BUFFER)

@@ -376,6 +376,19 @@ def loop_gain_at(freq_hz, loop_gain, at_hz):
     return float(10 ** np.interp(np.log10(at), np.log10(freq), np.log10(gain)))
 
 
+
+def loop_phase_at(freq_hz, loop_gain, at_hz):
+    """Phase of T (degrees) at one frequency, unwrapped from the start of the sweep, where T
+    must be positive-real, and interpolated against log f."""
+    freq, gain = _loop(freq_hz, loop_gain)
+    at = _number(at_hz, "frequency of interest")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasurementError(f"{at:.3g} Hz lies outside the sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    if gain[0].real <= 0:
+        raise MeasurementError("loop gain at the start of the sweep is not positive-real")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return float(np.interp(np.log10(at), np.log10(freq), phase))
+
 def saturation_margin(vds, vdsat):
     """(device, volts) of the smallest Vds - Vdsat over every device and sample.
 

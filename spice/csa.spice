@@ -8,11 +8,11 @@ xm1b F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd
 
 * folding sink and cascode
 xmn1 F vnb VSS VSS sg13_lv_nmos w=360u l=2u ng=30 as=72p ad=68.4p ps=396u pd=371.4u $ 230 ua, low vdsat leaves the cascode room at full scale on 1.08 v
-xmc1 OUTP vcn F VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ wide for a low vgs under the boost pair and a low vdsat
+xmc1 Y vcn F VSS sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ wide for a low vgs under the boost pair and a low vdsat
 
 * cascoded load
 xmp3 pl vpbf VDD VDD sg13_lv_pmos w=170u l=1u ng=17 as=33.8p ad=33.8p ps=186.76u pd=186.76u $ 24 ua at half the first load density for a low vdsat, the fast hot corner leaves the load stack 0.37 v
-xmp4 OUTP vcp pl VDD sg13_lv_pmos w=450u l=1.5u ng=45 as=87p ad=87p ps=477.4u pd=477.4u $ wide for a low vdsat in the 0.37 v of the fast hot corner, long so that its vsg tracks xmpcb's over the corners
+xmp4 Y vcp pl VDD sg13_lv_pmos w=450u l=1.5u ng=45 as=87p ad=87p ps=477.4u pd=477.4u $ wide for a low vdsat in the 0.37 v of the fast hot corner, long so that its vsg tracks xmpcb's over the corners
 
 * bias from the 10 ua pin current
 xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
@@ -131,7 +131,7 @@ xpz30 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xpz31 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpz32 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* fixed part of csig, 42 units of 0.16 pf
+* fixed part of csig, 40 units of 0.16 pf, two fewer than before the buffer removed the preamplifier's in-band loss
 xcs1 X OUTP cap_cmim w=10.3u l=10.3u
 xcs2 X OUTP cap_cmim w=10.3u l=10.3u
 xcs3 X OUTP cap_cmim w=10.3u l=10.3u
@@ -172,7 +172,18 @@ xcs37 X OUTP cap_cmim w=10.3u l=10.3u
 xcs38 X OUTP cap_cmim w=10.3u l=10.3u
 xcs39 X OUTP cap_cmim w=10.3u l=10.3u
 xcs40 X OUTP cap_cmim w=10.3u l=10.3u
-xcs41 X OUTP cap_cmim w=10.3u l=10.3u
-xcs42 X OUTP cap_cmim w=10.3u l=10.3u
+
+* dominant pole at Y, with a zero near the buffer's own pole
+xcc ycomp VSS cap_cmim w=34u l=34u $ 1.8 pf with the buffer's input, loop gain near 12 at 325 khz with 10 pf
+xrz Y ycomp VSS rppd w=1u l=7.5u b=0 $ 2 kohm, zero near 40 mhz recovers the phase that the buffer takes at the 1 pf crossover
+
+* unity-gain buffer from Y to OUTP, a pmos pair alone, because an nmos pair's tail has no room at ss_cold through 50 fc
+xqn buffer_bias IBC VSS VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 6.5 ua
+xqd buffer_bias buffer_bias VDD VDD sg13_lv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u $ 0.03 ua/um, low vdsat for the tail
+xqt buffer_tail buffer_bias VDD VDD sg13_lv_pmos w=3000u l=1u ng=300 as=573p ad=570p ps=3135u pd=3114u $ 90 ua, leaves its 50 mv above the pair's vsg with OUTP at rest at every corner
+xqa buffer_mirror Y buffer_tail buffer_tail sg13_lv_pmos w=1800u l=0.5u ng=180 as=345p ad=342p ps=1889u pd=1868u $ 0.025 ua/um in 10 um fingers, vsg low enough for the tail at ss_cold and high enough at ff_hot for its diode partner, well on the tail
+xqb OUTP OUTP buffer_tail buffer_tail sg13_lv_pmos w=1800u l=0.5u ng=180 as=345p ad=342p ps=1889u pd=1868u $ matched to xqa
+xqm buffer_mirror buffer_mirror VSS VSS sg13_lv_nmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ moderate inversion for the mirror pole
+xqo OUTP buffer_mirror VSS VSS sg13_lv_nmos w=26u l=1u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u $ 0.72 of xqm against the mirror's vds offset, puts Y 2 to 10 mv under OUTP, which gives xmp4 its room at ff_hot
 
 .ends csa

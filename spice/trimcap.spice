@@ -45,10 +45,12 @@ xtg3 b3 trimb3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u
 xin3 trimb3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xip3 trimb3 TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* fixed unit on OUTP, centres the codes between the wcs and bcs capacitor corners
-xcf1 X OUTP cap_cmim w=10.3u l=10.3u
-
 * fixed share on VSS, ctot stays 10 pf at every code
+* xcv1, xcv7 and xcv8 take the three units that left csig when the buffer removed the
+* preamplifier's loss, which centres the codes between the wcs and bcs capacitor corners again
+xcv1 X VSS cap_cmim w=10.3u l=10.3u
+xcv7 X VSS cap_cmim w=10.3u l=10.3u
+xcv8 X VSS cap_cmim w=10.3u l=10.3u
 xcv2 X VSS cap_cmim w=10.3u l=10.3u
 xcv3 X VSS cap_cmim w=10.3u l=10.3u
 xcv4 X VSS cap_cmim w=10.3u l=10.3u

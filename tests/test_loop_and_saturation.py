@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nepshaper.measure import MeasurementError, loop_gain_at, saturation_margin
+from nepshaper.measure import MeasurementError, loop_gain_at, loop_phase_at, saturation_margin
 
 FREQ = np.logspace(3, 10, 281)
 
@@ -42,6 +42,28 @@ def test_loop_gain_rejects_text():
     with pytest.raises(MeasurementError, match="not numeric"):
         loop_gain_at(FREQ, ["large"] * FREQ.size, 325e3)
 
+
+
+@pytest.mark.parametrize("pole, expected", [(1e4, -88.24), (325e3, -45.0), (5e6, -3.72)])
+def test_loop_phase_of_one_pole(pole, expected):
+    assert loop_phase_at(FREQ, one_pole(FREQ, pole=pole), 325e3) == pytest.approx(expected, abs=0.05)
+
+
+def test_loop_phase_unwraps_past_minus_180():
+    two_poles = one_pole(FREQ, pole=1e4) / (1 + 1j * FREQ / 2e4) ** 2
+    expected = -np.degrees(np.arctan(325e3 / 1e4) + 2 * np.arctan(325e3 / 2e4))
+    assert expected < -180
+    assert loop_phase_at(FREQ, two_poles, 325e3) == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("gain, at, cause", [
+    (-one_pole(FREQ), 325e3, "not positive-real"),
+    (one_pole(FREQ), 1e11, "outside the sweep"),
+    (one_pole(FREQ)[:10], 325e3, "shape"),
+])
+def test_loop_phase_rejects(gain, at, cause):
+    with pytest.raises(MeasurementError, match=cause):
+        loop_phase_at(FREQ, gain, at)
 
 def test_saturation_margin_of_known_devices():
     vds = {"pair": [0.30, 0.25, 0.28], "drive": [0.40, 0.12, 0.35]}

@@ -40,17 +40,17 @@ def test_spice_number(text, value):
 def test_trim_array_of_the_netlist():
     array = trim_array(TRIMCAP)
     assert array.bit_units == pytest.approx((1, 2, 4, 8))
-    assert array.signal_units == pytest.approx(1)
-    assert array.ground_units == pytest.approx(4 + HALF_UNIT)
-    assert [array.units_on_outp(code) for code in (0, 5, 8, 15)] == pytest.approx([1, 6, 9, 16])
-
-
-def test_fixed_unit_on_ground_is_read_from_the_netlist():
-    grounded = TRIMCAP.replace("xcf1 X OUTP", "xcv1 X VSS")
-    array = trim_array(grounded)
     assert array.signal_units == 0
-    assert array.ground_units == pytest.approx(5 + HALF_UNIT)
-    assert array.units_on_outp(8) == pytest.approx(8)
+    assert array.ground_units == pytest.approx(7 + HALF_UNIT)
+    assert [array.units_on_outp(code) for code in (0, 5, 8, 15)] == pytest.approx([0, 5, 8, 15])
+
+
+def test_fixed_unit_on_outp_is_read_from_the_netlist():
+    signal = TRIMCAP.replace("xcv1 X VSS", "xcf1 X OUTP")
+    array = trim_array(signal)
+    assert array.signal_units == pytest.approx(1)
+    assert array.ground_units == pytest.approx(6 + HALF_UNIT)
+    assert array.units_on_outp(8) == pytest.approx(9)
 
 
 def test_trim_array_rejects_unknown_plate():
@@ -65,7 +65,7 @@ def test_injector_sigma_by_kit_law():
 # code laws
 
 def test_gain_code_moves_units_and_holds_ctot():
-    law = code_law(TRIMCAP, csig_trim=9 * 160e-15)
+    law = code_law(TRIMCAP, csig_trim=8 * 160e-15)
     base = nominal()
     for code in (0, 7, 15):
         moved = law.at(base, 3, code)
@@ -80,7 +80,7 @@ def test_unit_follows_the_fixed_share():
 
 
 def test_tau_code_scales_time_constants_only():
-    law = code_law(TRIMCAP, csig_trim=9 * 160e-15)
+    law = code_law(TRIMCAP, csig_trim=8 * 160e-15)
     base = nominal()
     slow = law.at(base, 7, 8)
     scale = tau_factor(7) / tau_factor(3)
@@ -126,7 +126,7 @@ def test_spread_of_many_draws(monkeypatch):
 # adapter
 
 def test_die_ramps_give_its_capacitances():
-    law = code_law(TRIMCAP, csig_trim=9 * 160e-15)
+    law = code_law(TRIMCAP, csig_trim=8 * 160e-15)
     deviation = dict.fromkeys(deviations(1)[0], 0.0)
     deviation.update(injector=1.0, monitor=-2.0)
     die = make_die(nominal(), law, (5.6e-12, 7.2e-12), deviation, 0.001)
@@ -163,7 +163,7 @@ def synthetic_runs(calls):
 def test_trim_dies_in_rounds(monkeypatch):
     calls = []
     monkeypatch.setattr(model_records, "run_instances", synthetic_runs(calls))
-    law = code_law(TRIMCAP, csig_trim=9 * 160e-15)
+    law = code_law(TRIMCAP, csig_trim=8 * 160e-15)
     zero = dict.fromkeys(deviations(1)[0], 0.0)
     dies = [make_die(nominal(csig=csig), law, (5.6e-12, 7.2e-12), zero, 0.001)
             for csig in (1.5e-12, 1.5e-12 - 160e-15, 1.5e-12 + 320e-15)]
@@ -176,7 +176,7 @@ def test_trim_dies_in_rounds(monkeypatch):
 
 def test_trim_dies_keeps_a_failed_die(monkeypatch):
     monkeypatch.setattr(model_records, "run_instances", synthetic_runs([]))
-    law = code_law(TRIMCAP, csig_trim=9 * 160e-15)
+    law = code_law(TRIMCAP, csig_trim=8 * 160e-15)
     zero = dict.fromkeys(deviations(1)[0], 0.0)
     good = make_die(nominal(), law, (5.6e-12, 7.2e-12), zero, 0.001)
     flat = make_die(nominal(), law, (5.6e-12, 5.6e-12), zero, 0.001)

@@ -1,6 +1,6 @@
 import pytest
 
-from nepshaper.channel import cascode_devices, input_devices, signal_devices
+from nepshaper.channel import buffer_devices, cascode_devices, input_devices, signal_devices
 from nepshaper.probes import scripts
 from nepshaper.sim import SimulationError
 
@@ -56,12 +56,21 @@ CASCODE_CELLS = """* cells
 X0 f IN VDD VDD sg13_lv_pmos w=20u l=0.5u
 X1 VDD IN f VDD sg13_lv_pmos w=20u l=0.5u
 X2 VSS vnb f VSS sg13_lv_nmos w=12u l=2u
-X3 OUTP vcn f VSS sg13_lv_nmos w=10u l=0.5u
+X3 Y vcn f VSS sg13_lv_nmos w=10u l=0.5u
 X4 pl vpbf VDD VDD sg13_lv_pmos w=10u l=1u
-X5 OUTP vcp pl VDD sg13_lv_pmos w=10u l=0.5u
+X5 Y vcp pl VDD sg13_lv_pmos w=10u l=0.5u
 X6 vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u
 X7 IBC f vnb VSS sg13_lv_nmos w=0.15u l=40u
 X8 vcn f bt VDD sg13_lv_pmos w=12u l=2u
+X9 buffer_bias IBC VSS VSS sg13_lv_nmos w=9u l=2u
+X10 buffer_bias buffer_bias VDD VDD sg13_lv_pmos w=22u l=1u
+X11 VDD buffer_bias buffer_tail VDD sg13_lv_pmos w=30u l=1u
+X12 buffer_tail buffer_bias VDD VDD sg13_lv_pmos w=30u l=1u
+X13 buffer_mirror Y buffer_tail buffer_tail sg13_lv_pmos w=18u l=0.5u
+X14 OUTP OUTP buffer_tail buffer_tail sg13_lv_pmos w=18u l=0.5u
+X15 buffer_mirror buffer_mirror VSS VSS sg13_lv_nmos w=36u l=1u
+X16 OUTP buffer_mirror VSS VSS sg13_lv_nmos w=26u l=1u
+X17 OUTP vcn f VSS sg13_lv_nmos w=10u l=0.5u
 .ends
 """
 
@@ -73,14 +82,29 @@ def test_cascode_devices_by_nets(tmp_path):
     assert found["xmp4"] == [("x5", "sg13_lv_pmos")]
 
 
+def test_buffer_devices_by_nets(tmp_path):
+    found = buffer_devices(write(tmp_path, CASCODE_CELLS))
+    assert {device: [name for name, _ in fingers] for device, fingers in found.items()} == {
+        "xqn": ["x9"], "xqd": ["x10"], "xqt": ["x11", "x12"], "xqa": ["x13"], "xqb": ["x14"],
+        "xqm": ["x15"], "xqo": ["x16"]}
+
+
+def test_buffer_devices_missing(tmp_path):
+    with pytest.raises(SimulationError, match="xqo"):
+        buffer_devices(write(tmp_path, CASCODE_CELLS.replace("X16 OUTP buffer_mirror", "X16 n4 buffer_mirror")))
+
+
 def test_cascode_devices_missing(tmp_path):
     with pytest.raises(SimulationError, match="xmp4"):
-        cascode_devices(write(tmp_path, CASCODE_CELLS.replace("X5 OUTP vcp pl", "X5 OUTP vcp n3")))
+        cascode_devices(write(tmp_path, CASCODE_CELLS.replace("X5 Y vcp pl", "X5 Y vcp n3")))
 
 
 def test_cascode_probe_scripts(tmp_path):
     saves, margins = scripts(write(tmp_path, CASCODE_CELLS))
-    assert saves.splitlines()[:3] == ["* folded cascode probes", ".control", "setcirc 2"]
+    assert saves.splitlines()[:3] == ["* folded cascode and buffer probes", ".control", "setcirc 2"]
     assert "save @n.xdut.x1.nsg13_lv_pmos[vds] @n.xdut.x1.nsg13_lv_pmos[vdss]" in saves
+    assert "save @n.xdut.x16.nsg13_lv_nmos[vds] @n.xdut.x16.nsg13_lv_nmos[vdss]" in saves
     assert margins.rstrip().endswith(".endc")
     assert "let cascode_all = " in margins
+    assert "let buffer_xqt = (" in margins
+    assert "let buffer_all = " in margins
