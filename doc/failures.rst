@@ -462,7 +462,9 @@ stepping method from the bench's seed and fall back to the 3 ms transient start,
 about 60 s in place of a few. The same deck from a cold start converges by dynamic gmin
 stepping in 3 s, and the seed with the csa's own nets left out, or with only them, fails the
 same way (trim bench at ff_hot, schematic, on a copy of one capture's deck). The cause is not
-found. The trim still picks its codes, and the bench's time at ff_hot grows by about 3 minutes.
+found. The trim still picks its codes, but after the recentring five of the nine captures at
+ff_hot fell back (TAU code 6 at gain codes 0, 2, 3, 4 and 15), and the trim bench took about
+17 minutes there on one core, which the CI time cannot carry.
 
 The pair and the tail were also tried in 20 µm fingers, half as many, for a shorter drawing:
 the pair's Vsg rose by about 30 mV and the tail kept 37.8 mV at tt (csa_swing, schematic), so
@@ -477,6 +479,6 @@ trim picked gain codes 5, 10 and 0, the last at the end of its range (trim bench
 with 42 fixed Csig units and the trim array's fixed unit on OUTP). Three units of 0.16 pF
 left Csig for the VSS share of Ctot, which stays 10 pF: the trim array's fixed unit and two of
 the csa's fixed units, whose places in the drawn array became dummies. The trim then picks
-codes 8 and 13 at tt and ss_cold with gains before trim of 10.02 and 9.11 mV/fC (trim bench,
-schematic). The Csig at the chosen code is the same as before the move, so the pole-zero
+codes 8, 13 and 3 at tt, ss_cold and ff_hot with gains before trim of 10.02, 9.11 and
+11.13 mV/fC (trim bench, schematic). The Csig at the chosen code is the same as before the move, so the pole-zero
 match and the noise at the trimmed code do not change.
