@@ -145,6 +145,21 @@ class Channel:
         self.drawing.stack(x, y, layer, "m3", net)
         self.riser(net, x, y)
 
+    def free(self, net, x, y):
+        """Whether a Metal3 riser from (x, y) to the net's track meets nothing drawn so far."""
+        track, _ = self.y[net]
+        return self.drawing.clear("m3", x - 0.25, min(y, track) - 0.25, x + 0.25,
+                                  max(y, track) + 0.25)
+
+    def tap_free(self, net, places, y, layer="m1"):
+        """A tap at the first of places (x) whose riser is clear. Returns its x."""
+        for x in places:
+            x = grid(x)
+            if self.free(net, x, y):
+                self.tap(net, x, y, layer)
+                return x
+        raise ValueError(f"no free riser for {net} at y {y}")
+
     def riser(self, net, x, y, layer="m3"):
         """A riser from (x, y) to the net's track, on Metal3 or, from a capacitor, Metal5."""
         track, width = self.y[net]
@@ -194,8 +209,9 @@ class Transistor:
         self.width = max(box[2] for box in activ)
         self.single = len(poly) == 1
 
-    def draw(self, drawing, channel, x, y, flip=False):
-        """Draws at (x, y), mirrored about the vertical axis with flip, and taps each bar."""
+    def draw(self, drawing, channel, x, y, flip=False, search=False):
+        """Draws at (x, y), mirrored about the vertical axis with flip, and taps each bar. With
+        search, each tap moves along its bar to the nearest place whose riser is clear."""
         drawing.place(self.device, x + (self.width if flip else 0), y, rotation=180 if flip else 0,
                       mirror=flip)
 
@@ -238,8 +254,24 @@ class Transistor:
         taps = {"even": ((self.even[0][0] + self.even[0][2]) / 2, top + 0.4, "m1"),
                 "gate": (gate_x, bottom - 0.35, "m1"),
                 "odd": ((self.odd[-1][0] + self.odd[-1][2]) / 2, middle, "m2")}
+        # A pad on the source bar sits on a strip or midway between two, because one near a
+        # strip leaves a Metal1 notch under the bar.
+        centres = [(x0 + x1) / 2 for x0, _, x1, _ in self.even]
+        spans = {"even": sorted(centres + [(a + b) / 2 for a, b in zip(centres, centres[1:])]),
+                 "gate": self.along(left + 0.3, right - 0.3),
+                 "odd": self.along((self.odd[0][0] + self.odd[0][2]) / 2,
+                                   (self.odd[-1][0] + self.odd[-1][2]) / 2)}
         for role, (px, py, layer) in taps.items():
-            channel.tap(self.nets[role], *at(px, py), layer)
+            if not search:
+                channel.tap(self.nets[role], *at(px, py), layer)
+                continue
+            places = sorted(spans[role], key=lambda place: abs(place - px))
+            channel.tap_free(self.nets[role], [at(place, py)[0] for place in places],
+                             at(px, py)[1], layer)
+
+    @staticmethod
+    def along(low, high, step=0.25):
+        return [low + index * step for index in range(max(int((high - low) / step), 0) + 1)]
 
 
 TIE = 10.0
@@ -468,12 +500,14 @@ def divider(drawing, channel, cell, x, y, count, taps):
 # Metal4 tracks of the PMOS half above and of the NMOS half below
 # A net in both halves has a track in each, joined by one drop, so that the risers of one tier
 # never cross those of the other.
-UPPER_TRACKS = [["VDD"], ["pl"], ["vpbf"], ["fp1"], ["fp2"], ["bt"], ["X"], ["vcp"], ["FB"],
-                ["vpb"], ["IN"], ["vgn"], ["F"], ["OUTP"], ["bm"], ["vcn"], ["vfref"], ["vgf"],
-                ["VRS"], ["vcl"], ["da"], ["vrp"], ["VREF1"], ["vrn"], ["VSS"]]
-LOWER_TRACKS = [["vpb"], ["IN"], ["vgn"], ["F"], ["vcp"], ["OUTP"], ["bm"], ["vcn"], ["vfref"],
-                ["vgf"], ["VRS"], ["vcl"], ["da"], ["vrp"], ["VREF1"], ["vrn"], ["vfraw"], ["vnb"],
-                ["IBC"], ["fn1"], ["ff1"], ["ta"], ["gs"], ["VSS"]]
+UPPER_TRACKS = [["VDD"], ["buffer_bias"], ["buffer_tail"], ["pl"], ["vpbf"], ["fp1"], ["fp2"],
+                ["bt"], ["X"], ["vcp"], ["FB"], ["vpb"], ["IN"], ["vgn"], ["F"], ["Y"], ["OUTP"],
+                ["buffer_mirror"], ["bm"], ["vcn"], ["vfref"], ["vgf"], ["VRS"], ["vcl"], ["da"],
+                ["vrp"], ["VREF1"], ["vrn"], ["VSS"]]
+LOWER_TRACKS = [["vpb"], ["IN"], ["vgn"], ["F"], ["vcp"], ["Y"], ["OUTP"], ["buffer_mirror"],
+                ["buffer_bias"], ["ycomp"], ["bm"], ["vcn"], ["vfref"], ["vgf"], ["VRS"], ["vcl"],
+                ["da"], ["vrp"], ["VREF1"], ["vrn"], ["vfraw"], ["vnb"], ["IBC"], ["fn1"], ["ff1"],
+                ["ta"], ["gs"], ["VSS"]]
 PORTS = ["IN", "FB", "OUTP", "X", "VREF1", "IBC", "VDD", "VSS"]
 
 # devices as in spice/csa.spice: name, w, l, fingers, (source, gate, drain)
@@ -489,7 +523,7 @@ PMOS = [
     ("xa4", 16, 2, 2, ("VDD", "da", "VRS")),
     ("xmbt", 480, 1, 48, ("VDD", "vpb", "bt")),
     ("xmp3", 170, 1, 17, ("VDD", "vpbf", "pl")),
-    ("xmp4", 450, 1.5, 45, ("pl", "vcp", "OUTP")),
+    ("xmp4", 450, 1.5, 45, ("pl", "vcp", "Y")),
     ("xm1a", 180, 0.5, 9, ("VDD", "IN", "F")),
     ("xm1b", 180, 0.5, 9, ("VDD", "IN", "F")),
     ("xmb2", 48, 2, 4, ("bt", "F", "vcn")),
@@ -507,7 +541,10 @@ NMOS = [
     ("xmb3", 16, 4, 2, ("VSS", "bm", "bm")),
     ("xmb4", 16, 4, 2, ("VSS", "bm", "vcn")),
     ("xmn1", 360, 2, 30, ("VSS", "vnb", "F")),
-    ("xmc1", 200, 0.5, 20, ("F", "vcn", "OUTP")),
+    ("xmc1", 200, 0.5, 20, ("F", "vcn", "Y")),
+    ("xqn", 9, 2, 1, ("VSS", "IBC", "buffer_bias")),
+    ("xqm", 36, 1, 4, ("VSS", "buffer_mirror", "buffer_mirror")),
+    ("xqo", 26, 1, 4, ("VSS", "buffer_mirror", "OUTP")),
 ]
 # long and narrow NMOS on vrn, stacked under the bias filters
 NMOS_LONG = [
@@ -531,6 +568,16 @@ NMOS_FILTER = [("xfn1", 40, ("fn1", "vgn", "IBC")), ("xfn2", 40, ("vnb", "vgn", 
 DIVIDER = 17
 DIVIDER_TAPS = {0: "VREF1", 11: "vfraw", 17: "VSS"}
 GAP = 3.0
+BUFFER_LEFT = 296.0
+# buffer rows: the pair as a cross-coupled quad of halves, the tail in thirds beside its diode
+BUFFER_NETS = {"xqa": ("buffer_tail", "Y", "buffer_mirror"),
+               "xqb": ("buffer_tail", "OUTP", "OUTP"),
+               "xqt": ("VDD", "buffer_bias", "buffer_tail"),
+               "xqd": ("VDD", "buffer_bias", "buffer_bias")}
+BUFFER_WELLS = [
+    ("buffer_tail", [[("pair", "xqa"), ("pair", "xqb")], [("pair", "xqb"), ("pair", "xqa")]]),
+    ("VDD", [[("xqd", "xqd"), ("tail", "xqt")], [("tail", "xqt")], [("tail", "xqt")]]),
+]
 
 
 def size(value):
@@ -545,6 +592,12 @@ def requests():
     for kind, filters in (("pmos", PMOS_FILTER), ("nmos", NMOS_FILTER)):
         for name, l, _ in filters:
             wanted[name] = (kind, {"w": "0.15u", "l": size(l), "ng": "1"})
+    # the buffer's pair halves and tail thirds, which LVS adds up
+    wanted["pair"] = ("pmos", {"w": "900u", "l": "0.5u", "ng": "90"})
+    wanted["tail"] = ("pmos", {"w": "1000u", "l": "1u", "ng": "100"})
+    wanted["xqd"] = ("pmos", {"w": "220u", "l": "1u", "ng": "22"})
+    wanted["xrz"] = ("rppd", {"w": "1u", "l": "7.5u", "b": "0"})
+    wanted["xcc"] = ("cmim", {"w": "34u", "l": "34u"})
     # xmr is drawn as 100 single fingers in the reset row, which LVS adds up
     wanted["reset"] = ("pmos", {"w": "0.3u", "l": size(RESET_LENGTH), "ng": "1"})
     # a well tie under 1 um wide breaks NBL.a
@@ -596,6 +649,32 @@ def clamp_wells(drawing, channel, cells, x, base, tie_level):
     return x
 
 
+def buffer_block(drawing, channel, cells, x, y):
+    """The buffer's PMOS in rows above the PMOS tier, the pair nearest the channel in a well on
+    buffer_tail and the tail with its diode above in a well on VDD. Every row has a tie below and
+    above it (LU.a)."""
+    for net, rows in BUFFER_WELLS:
+        level, width = y, 0.0
+        levels = [level]
+        for index, row in enumerate(rows):
+            base = level + 3.2
+            cursor = x
+            for cell, name in row:
+                device = Transistor(cells[cell], BUFFER_NETS[name])
+                device.draw(drawing, channel, cursor, base, flip=index % 2 == 1, search=True)
+                cursor += device.width + GAP
+            width = max(width, cursor - GAP - x)
+            level = base + device.poly_y[1] + 1.5
+            levels.append(level)
+        for level in levels:
+            end = tie(drawing, channel, cells["ntap"], x - 1.0, level, width + 2.0, net, [])
+            for start in (x + 1.0, end - 1.0):
+                places = [start + step * (0.5 if start < end - 2.0 else -0.5) for step in range(40)]
+                channel.tap_free(net, places, level + 0.5)
+        drawing.rect("nwell", x - 1.5, y - 0.5, end + 0.5, level + 1.5)
+        y = level + 5.0
+
+
 def bank_height(cell, rows, gap=2.0):
     return rows * (unit_geometry(cell) + gap) - gap
 
@@ -622,6 +701,7 @@ def build():
                         "VDD", [*free, tier_right - 1.0])
     drawing.rect("nwell", left - 1.5, ntap_low - 0.5, tie_right + 0.5, ntap_high + 1.5)
     clamp_wells(drawing, upper, cells, tie_right + 4.0, pmos_base, ntap_low)
+    buffer_block(drawing, upper, cells, BUFFER_LEFT, ntap_high + 4.0)
 
     # NMOS tier, as tall as the upright fold-reference units at its end
     ptap_high = lower.bottom - 3.0
@@ -631,6 +711,16 @@ def build():
     right, height, free = tier(drawing, lower, cells, NMOS, stack, left, nmos_base, down=False)
     nmos_right = divider(drawing, lower, cells["xrf"], right + 1.0, nmos_base + 0.8, DIVIDER,
                          DIVIDER_TAPS)
+    # lead resistor of the compensation, upright beside the fold reference
+    heads = sorted(boxes(cells["xrz"], LAYERS["m1"]), key=lambda box: box[1])
+    drawing.place(cells["xrz"], nmos_right + 2.0, nmos_base + 0.8)
+    (x0, y0, x1, y1), (a0, b0, a1, b1) = heads
+    origin_x, origin_y = nmos_right + 2.0, nmos_base + 0.8
+    lower.tap("Y", origin_x + (x0 + x1) / 2, origin_y + (y0 + y1) / 2)
+    # the upper head's tap steps aside, off the riser from the lower head
+    drawing.rect("m1", origin_x + a1 - 0.1, origin_y + b0, origin_x + a1 + 1.0, origin_y + b1)
+    lower.tap("ycomp", origin_x + a1 + 0.7, origin_y + (b0 + b1) / 2)
+    nmos_right += 4.0
     ptap_low = nmos_base - 3.0
     ptap_right = max(tier_right, nmos_right + 2.0)
     for level in (ptap_low, ptap_high):
@@ -646,7 +736,8 @@ def build():
                          top_net, bottom_net, down=True)
     caps_high = ptap_low - 10.0
     after = left
-    for name, rows, columns, top_net in (("xcfn", 2, 3, "vnb"), ("xcff", 2, 1, "vfref")):
+    for name, rows, columns, top_net in (("xcfn", 2, 3, "vnb"), ("xcff", 2, 1, "vfref"),
+                                         ("xcc", 1, 1, "ycomp")):
         after = cap_bank(drawing, lower, cells[name], after,
                          caps_high - bank_height(cells[name], rows), rows, columns, top_net,
                          "VSS", down=False) + 6.0
