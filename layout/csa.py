@@ -25,6 +25,12 @@ PAD_BELOW = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 0.7, "tv2": 2.0}
 PAD_ABOVE = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 2.0, "tv2": 2.0}
 SPACE = {"m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64, "tm2": 1.64}
 
+# Risers of nets that follow OUTP stay this far from IN's. Their coupling is a feedback
+# capacitor that the loop bench, opened at FB, leaves closed.
+LOOP_NETS = ("Y", "ycomp", "OUTP", "buffer_tail", "buffer_mirror")
+APART = {"IN": LOOP_NETS, **{net: ("IN",) for net in LOOP_NETS}}
+APART_GAP = 8.0
+
 RISER = 0.3
 TRACK = 0.4
 RAIL = 3.0
@@ -93,10 +99,12 @@ class Drawing:
             self.owned[layer].append((net, (x0, y0, x1, y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
 
-    def clear(self, layer, x0, y0, x1, y1):
-        """Whether a shape fits here without coming near any other."""
-        gap = SPACE[layer]
-        for _, (a0, b0, a1, b1) in self.owned[layer]:
+    def clear(self, layer, x0, y0, x1, y1, net=None):
+        """Whether a shape of net fits here without coming near any other, and no nearer than
+        APART to a net that must stay apart from it."""
+        apart = APART.get(net, ())
+        for other, (a0, b0, a1, b1) in self.owned[layer]:
+            gap = APART_GAP if other in apart else SPACE[layer]
             if max(a0 - x1, x0 - a1, b0 - y1, y0 - b1) < gap:
                 return False
         return True
@@ -149,7 +157,7 @@ class Channel:
         """Whether a Metal3 riser from (x, y) to the net's track meets nothing drawn so far."""
         track, _ = self.y[net]
         return self.drawing.clear("m3", x - 0.25, min(y, track) - 0.25, x + 0.25,
-                                  max(y, track) + 0.25)
+                                  max(y, track) + 0.25, net)
 
     def tap_free(self, net, places, y, layer="m1"):
         """A tap at the first of places (x) whose riser is clear. Returns its x."""
@@ -176,7 +184,7 @@ class Channel:
         middle = (max(low, other_low) + min(high, other_high)) / 2
         for index in range(2000):
             x = grid(middle + (index + 1) // 2 * step * (1 if index % 2 else -1))
-            if self.drawing.clear("m3", x - 0.2, bottom - 0.2, x + 0.2, top + 0.2):
+            if self.drawing.clear("m3", x - 0.2, bottom - 0.2, x + 0.2, top + 0.2, net):
                 break
         else:
             raise ValueError(f"no place to join {net}")
@@ -501,9 +509,9 @@ def divider(drawing, channel, cell, x, y, count, taps):
 # A net in both halves has a track in each, joined by one drop, so that the risers of one tier
 # never cross those of the other.
 UPPER_TRACKS = [["VDD"], ["buffer_bias"], ["buffer_tail"], ["pl"], ["vpbf"], ["fp1"], ["fp2"],
-                ["bt"], ["X"], ["vcp"], ["FB"], ["vpb"], ["IN"], ["vgn"], ["F"], ["Y"], ["OUTP"],
+                ["bt"], ["X"], ["vcp"], ["FB"], ["vpb"], ["vgn"], ["F"], ["Y"], ["OUTP"],
                 ["buffer_mirror"], ["bm"], ["vcn"], ["vfref"], ["vgf"], ["VRS"], ["vcl"], ["da"],
-                ["vrp"], ["VREF1"], ["vrn"], ["VSS"]]
+                ["vrp"], ["VREF1"], ["vrn"], ["IN"], ["VSS"]]
 LOWER_TRACKS = [["vpb"], ["IN"], ["vgn"], ["F"], ["vcp"], ["Y"], ["OUTP"], ["buffer_mirror"],
                 ["buffer_bias"], ["ycomp"], ["bm"], ["vcn"], ["vfref"], ["vgf"], ["VRS"], ["vcl"],
                 ["da"], ["vrp"], ["VREF1"], ["vrn"], ["vfraw"], ["vnb"], ["IBC"], ["fn1"], ["ff1"],
