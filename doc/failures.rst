@@ -482,3 +482,21 @@ the csa's fixed units, whose places in the drawn array became dummies. The trim 
 codes 8, 13 and 3 at tt, ss_cold and ff_hot with gains before trim of 10.02, 9.11 and
 11.13 mV/fC (trim bench, schematic). The Csig at the chosen code is the same as before the move, so the pole-zero
 match and the noise at the trimmed code do not change.
+
+Parasitic feedback from the drawn buffer
+----------------------------------------
+
+The first drawing with the buffer passed DRC and LVS, but the extracted csa read a loop phase
+of −61° at 325 kHz with 1 pF, a phase error of 28.3° to 28.9° at tt, ss_cold and ff_hot against
+the 20° limit, where the schematic reads 1.1° at tt (csa_loop of the channel configuration,
+gain codes 0, 8 and 15). Its loop gain had a shelf near 90 from 30 to 100 kHz. The extraction
+put 1.4 fF from IN to Y and 0.8 fF from IN to OUTP, because IN's track ran three tracks above
+Y's with the pair's gate risers crossing it, and a riser of OUTP ran beside IN's. That
+capacitance is a second feedback path inside the csa. The loop bench opens only the path
+through FB, so the second path stays closed, and with about 1.6 pF of input device and 1 pF of
+detector it holds a loop gain near 0.5 at 325 kHz, which flattens the amplifier's response.
+
+IN's track now lies beside VSS at the bottom of the PMOS channel, and every riser and drop of
+Y, ycomp, OUTP, buffer_tail and buffer_mirror keeps 8 µm from IN's risers. The coupling from IN
+to those nets fell to 0.6 fF in all, and the phase error to 9.9° to 10.6° with 1 pF and 3.5° to
+4.0° with 10 pF (csa_loop, extracted, tt, ss_cold and ff_hot).

@@ -79,12 +79,20 @@ schematic shaper): 20 fC at IN, gain code 8 and TAU code 3, before trim.
 ## Layout
 
 The preamplifier is drawn by `layout/csa.py` from the kit's PCells, placed and wired with
-gdstk, in 570.5 × 380.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
-interdigitated in one row with two dummies at each end, Cf sits at the centre of the 42 fixed
-Csig units with a ring of dummies, and the input device is drawn as two mirrored halves.
-`signoff/csa.toml` checks it with the kit's DRC deck, LVS and the phase-margin row on the
-extracted netlist, and the channel's benches simulate that extracted preamplifier with the
-other blocks as schematics.
+gdstk, in 570.5 × 388.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
+interdigitated in one row with two dummies at each end, Cf sits at the centre of the 40 fixed
+Csig units with a ring of dummies, and the input device is drawn as two mirrored halves. The
+buffer's PMOS sit in rows above the load's end of the PMOS tier. Its input pair is a
+cross-coupled quad of halves in an n-well of its own on buffer_tail, and the tail and its diode
+are in a well on VDD, with a tie below and above every row. The buffer's NMOS mirror ends the
+NMOS tier, the lead resistor stands beside the fold reference, and Cc ends the row of filter
+capacitors. The risers of the nets that follow OUTP keep 8 µm from those of IN, because their
+coupling to IN is a feedback path that the loop bench does not open.
+
+`signoff/csa.toml` checks the drawing with the kit's DRC deck, LVS and the phase-margin row on
+the extracted netlist, and the channel's benches simulate that extracted preamplifier with the
+other blocks as schematics. Magic's extraction in its pex check finds 3.74 pF of wiring
+capacitance.
 
 ![Preamplifier layout](doc/csa_layout.png)
 
