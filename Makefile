@@ -38,7 +38,7 @@ layout-png: $(GDS)
 
 # shortest bench of each row at the crossings of the specified ranges, drawn csa extracted, outside CI
 CROSSINGS := ff_hot_low,ss_bcs,ff_wcs,tt_capwcs,tt_capbcs,ss_hot_wcs,ff_cold_bcs
-CROSSING_BENCHES := dc baseline trim noise csa_loop sh1_loop sh2_loop startup channel cal_width power linearity pulse
+CROSSING_BENCHES := dc baseline trim noise csa_loop sh1_loop sh2_loop startup channel cal_width recovery power linearity pulse
 
 crossings: $(GDS)
 	mkdir -p build

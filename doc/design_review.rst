@@ -280,3 +280,51 @@ RV4).
        39 mV of Vds − Vdsat, a second case of the folded cascode's shortfall (C1).
      - The longer cascoded load (xmp4 450/1.5 µm) and its retuned bias, as in C1.
      - Row ``cascode_margin`` at tt, ss_cold and ff_hot, and ``csa_swing`` at the crossings (extracted) and at this case: at ss, 85 °C, 1.08 V with bcs passives xmc1 keeps 49.9 mV (was 39 mV) and xmn1 48.9 mV, and at ss_hot_wcs xmn1 49.3 mV. Listed in ``signoff/pending`` with C1.
+
+Review of the buffered preamplifier
+-----------------------------------
+
+The second revision of the plan puts a unity-gain buffer inside the preamplifier's loop, so
+that the trimmed gain holds from 1 to 10 pF. It was read by one more reviewer who had no part
+in it, with the specification, the plan and the built netlists, and its findings DR14 and DR15
+were fixed in the plan before the buffer was built. The buffer was built as the plan describes,
+with a PMOS input pair of low current density in place of a complementary pair (design
+failures note, "Buffer inside the preamplifier's loop"), so no further review was needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR14
+     - serious
+     - The buffer's input window had been given as 0.55 to 0.8 V, while OUTP rests at 0.56 V
+       at ss_cold and 0.95 V at ff_hot, falls to 0.36 V with 50 fC and rises to about 1.15 V
+       with 50 fC of the opposite sign. A single pair at a normal current density does not
+       fit.
+     - Window stated as 0.36 to 0.95 V and 1.15 V with opposite charge. The buffer is a PMOS
+       pair of 1800/0.5 µm at about 0.025 µA/µm on a 90 µA tail with an NMOS mirror, sized
+       against the window first, and its recovery from opposite charge is shown.
+     - ``csa_swing`` of ``signoff/csa.toml`` prints the buffer's smallest Vds − Vdsat at rest
+       and through 50 fC (row ``buffer_margin``, at least 50 mV) and through 50 fC of the
+       opposite sign (``buffer_margin_opposite_mv``, printed). ``recovery`` bench, row
+       ``recovery``: 20 fC 20 µs after −50 fC within 2 % of a lone 20 fC.
+   * - DR15
+     - serious
+     - A loop-gain budget of 20 at 325 kHz with 10 pF puts the crossover with 1 pF at 26 to
+       36 MHz, where the folding node and a buffer pole at three times the crossover leave
+       about 51°, under the locked 55°.
+     - The in-band budget follows from the 1 % aim: at least 10 at 325 kHz with 10 pF and a
+       phase within 20° of −90°. Cc is 1.8 pF with the buffer's input, in series with 2 kΩ,
+       whose zero near 40 MHz takes back the phase that the buffer costs at the 1 pF
+       crossover.
+     - ``csa_loop`` deck, one for both configurations, prints the loop's magnitude and phase
+       at 325 and 650 kHz at gain codes 0, 8 and 15, rows ``csa_loop_gain`` (at least 10 with
+       10 pF) and ``csa_loop_phase`` (at most 20° from −90° with 1 and 10 pF), and the
+       phase-margin rows. ``trim`` bench, rows ``gain_trimmed_1p`` and ``gain_trimmed_10p``
+       (9.7 to 10.3 mV/fC with the codes trimmed at 5 pF), and the stretch row
+       ``gain_cdet_spread`` for the 1 % aim.
