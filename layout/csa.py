@@ -488,8 +488,8 @@ PMOS = [
     ("xa3", 16, 2, 2, ("VDD", "da", "da")),
     ("xa4", 16, 2, 2, ("VDD", "da", "VRS")),
     ("xmbt", 480, 1, 48, ("VDD", "vpb", "bt")),
-    ("xmp3", 170, 1, 17, ("VDD", "vpbf", "pl")),
-    ("xmp4", 450, 1.5, 45, ("pl", "vcp", "OUTP")),
+    ("xmp3", 90, 1, 9, ("VDD", "vpbf", "pl")),
+    ("xmp4", 240, 1.5, 24, ("pl", "vcp", "OUTP")),
     ("xm1a", 180, 0.5, 9, ("VDD", "IN", "F")),
     ("xm1b", 180, 0.5, 9, ("VDD", "IN", "F")),
     ("xmb2", 48, 2, 4, ("bt", "F", "vcn")),
@@ -506,8 +506,8 @@ NMOS = [
     ("xmg1", 1, 2, 1, ("gs", "vgn", "vgn")),
     ("xmb3", 16, 4, 2, ("VSS", "bm", "bm")),
     ("xmb4", 16, 4, 2, ("VSS", "bm", "vcn")),
-    ("xmn1", 360, 2, 30, ("VSS", "vnb", "F")),
-    ("xmc1", 200, 0.5, 20, ("F", "vcn", "OUTP")),
+    ("xmn1", 336, 2, 28, ("VSS", "vnb", "F")),
+    ("xmc1", 100, 0.5, 10, ("F", "vcn", "OUTP")),
 ]
 # long and narrow NMOS on vrn, stacked under the bias filters
 NMOS_LONG = [
