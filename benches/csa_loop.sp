@@ -17,11 +17,11 @@ xibc_load ibc_load ibc_load 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps
 rvref vref_hold VREF1 1k
 
 * differentiator resistor at time-constant code 3, into the held first-stage input
-xrd1 X rd1 0 rppd w=1u l=26.099u b=0
-xrd2 rd1 rd2 0 rppd w=1u l=26.099u b=0
-xrd3 rd2 rd3 0 rppd w=1u l=26.099u b=0
-xrd4 rd3 rd4 0 rppd w=1u l=11.303u b=0
-xrd5 rd4 vref_hold 0 rppd w=1u l=5.514u b=0
+xrd1 X rd1 0 rppd w=0.5u l=26.099u b=0
+xrd2 rd1 rd2 0 rppd w=0.5u l=26.099u b=0
+xrd3 rd2 rd3 0 rppd w=0.5u l=26.099u b=0
+xrd4 rd3 rd4 0 rppd w=0.5u l=11.303u b=0
+xrd5 rd4 vref_hold 0 rppd w=0.5u l=5.514u b=0
 
 * trim array at code 8 through the code lines
 xtrim OUTP X TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 trimcap

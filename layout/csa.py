@@ -321,7 +321,7 @@ def reset_row(drawing, channel, cells, x, y, pattern):
     return right
 
 
-def reset_pattern(copies=64, replicas=100):
+def reset_pattern(copies=32, replicas=100):
     """Mf in the middle, the copies spread evenly among the replica fingers on either side, and
     two dummies at each end."""
     half = (copies + replicas) // 2
@@ -372,10 +372,10 @@ def cap_bank(drawing, channel, cell, x, y, rows, columns, top_net, bottom_net, d
 
 
 def signal_array(drawing, channel, unit, feedback, x, y):
-    """Cf in the middle of the 84 fixed Csig units, with three dummies on each side to fill its
-    row and a ring of dummies around. Every dummy has both plates on OUTP."""
-    pitch, rows, columns = 13.6, 9, 15
-    centre_row, centre_column = 4, 7
+    """Cf in the middle of the 42 fixed Csig units, with two dummies to fill its row and a ring
+    of dummies around. Every dummy has both plates on OUTP."""
+    pitch, rows, columns = 13.6, 7, 11
+    centre_row, centre_column = 3, 5
     size = unit_geometry(unit)
     feedback_size = unit_geometry(feedback)
 
@@ -385,7 +385,7 @@ def signal_array(drawing, channel, unit, feedback, x, y):
         if row == centre_row:
             if column == centre_column:
                 return "Cf"
-            if column in (1, 2, 3, columns - 4, columns - 3, columns - 2):
+            if column in (1, columns - 2):
                 return "dummy"
         return "X"
 
@@ -422,8 +422,8 @@ def signal_array(drawing, channel, unit, feedback, x, y):
     drawing.square("tv1", low - 2.2, cy, VIA["tv1"])
 
     # X and Cf leave on TopMetal2 to stacks below the sheet
-    # The FB strap crosses three Csig units, which adds a few fF from FB to X.
-    for net, row, column in (("X", 1, centre_column + 2), ("FB", centre_row, centre_column)):
+    # The FB strap crosses two Csig units, which adds a few fF from FB to X.
+    for net, row, column in (("X", 1, 7), ("FB", centre_row, centre_column)):
         cx, cy = centre(row, column)
         drawing.stack(cx, cy, "tm1", "tm2", net)
         drawing.rect("tm2", cx - 1, bottom - 4.5, cx + 1, cy + 1, net)

@@ -130,40 +130,8 @@ xpz29 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xpz30 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpz31 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpz32 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz33 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz34 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz35 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz36 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz37 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz38 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz39 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz40 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz41 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz42 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz43 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz44 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz45 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz46 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz47 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz48 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz49 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz50 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz51 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz52 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz53 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz54 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz55 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz56 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz57 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz58 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz59 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz60 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz61 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz62 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz63 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpz64 X vgf OUTP VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* fixed part of csig, 84 units of 0.16 pf
+* fixed part of csig, 42 units of 0.16 pf
 xcs1 X OUTP cap_cmim w=10.3u l=10.3u
 xcs2 X OUTP cap_cmim w=10.3u l=10.3u
 xcs3 X OUTP cap_cmim w=10.3u l=10.3u
@@ -206,47 +174,5 @@ xcs39 X OUTP cap_cmim w=10.3u l=10.3u
 xcs40 X OUTP cap_cmim w=10.3u l=10.3u
 xcs41 X OUTP cap_cmim w=10.3u l=10.3u
 xcs42 X OUTP cap_cmim w=10.3u l=10.3u
-xcs43 X OUTP cap_cmim w=10.3u l=10.3u
-xcs44 X OUTP cap_cmim w=10.3u l=10.3u
-xcs45 X OUTP cap_cmim w=10.3u l=10.3u
-xcs46 X OUTP cap_cmim w=10.3u l=10.3u
-xcs47 X OUTP cap_cmim w=10.3u l=10.3u
-xcs48 X OUTP cap_cmim w=10.3u l=10.3u
-xcs49 X OUTP cap_cmim w=10.3u l=10.3u
-xcs50 X OUTP cap_cmim w=10.3u l=10.3u
-xcs51 X OUTP cap_cmim w=10.3u l=10.3u
-xcs52 X OUTP cap_cmim w=10.3u l=10.3u
-xcs53 X OUTP cap_cmim w=10.3u l=10.3u
-xcs54 X OUTP cap_cmim w=10.3u l=10.3u
-xcs55 X OUTP cap_cmim w=10.3u l=10.3u
-xcs56 X OUTP cap_cmim w=10.3u l=10.3u
-xcs57 X OUTP cap_cmim w=10.3u l=10.3u
-xcs58 X OUTP cap_cmim w=10.3u l=10.3u
-xcs59 X OUTP cap_cmim w=10.3u l=10.3u
-xcs60 X OUTP cap_cmim w=10.3u l=10.3u
-xcs61 X OUTP cap_cmim w=10.3u l=10.3u
-xcs62 X OUTP cap_cmim w=10.3u l=10.3u
-xcs63 X OUTP cap_cmim w=10.3u l=10.3u
-xcs64 X OUTP cap_cmim w=10.3u l=10.3u
-xcs65 X OUTP cap_cmim w=10.3u l=10.3u
-xcs66 X OUTP cap_cmim w=10.3u l=10.3u
-xcs67 X OUTP cap_cmim w=10.3u l=10.3u
-xcs68 X OUTP cap_cmim w=10.3u l=10.3u
-xcs69 X OUTP cap_cmim w=10.3u l=10.3u
-xcs70 X OUTP cap_cmim w=10.3u l=10.3u
-xcs71 X OUTP cap_cmim w=10.3u l=10.3u
-xcs72 X OUTP cap_cmim w=10.3u l=10.3u
-xcs73 X OUTP cap_cmim w=10.3u l=10.3u
-xcs74 X OUTP cap_cmim w=10.3u l=10.3u
-xcs75 X OUTP cap_cmim w=10.3u l=10.3u
-xcs76 X OUTP cap_cmim w=10.3u l=10.3u
-xcs77 X OUTP cap_cmim w=10.3u l=10.3u
-xcs78 X OUTP cap_cmim w=10.3u l=10.3u
-xcs79 X OUTP cap_cmim w=10.3u l=10.3u
-xcs80 X OUTP cap_cmim w=10.3u l=10.3u
-xcs81 X OUTP cap_cmim w=10.3u l=10.3u
-xcs82 X OUTP cap_cmim w=10.3u l=10.3u
-xcs83 X OUTP cap_cmim w=10.3u l=10.3u
-xcs84 X OUTP cap_cmim w=10.3u l=10.3u
 
 .ends csa

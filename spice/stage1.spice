@@ -27,50 +27,50 @@ Xinv2_n tau2_n TAU2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 Xinv2_p tau2_n TAU2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static level, minimum size
 
 * rd, trim segments at the virtual ground end
-XRd_seg0 SUM1 rd_a VSS rppd w=1u l=7.721u b=0 $ 0.085 rd, 2.03 kohm
-XRd_seg1 rd_a rd_b VSS rppd w=1u l=15.716u b=0 $ 0.17 rd, 4.06 kohm
-XRd_seg2 rd_b rd_c VSS rppd w=1u l=31.707u b=0 $ 0.34 rd, 8.12 kohm
-XRd_base1 rd_c rd_d VSS rppd w=1u l=23.085u b=0 $ 0.745 rd in three 5.93 kohm pieces
-XRd_base2 rd_d rd_e VSS rppd w=1u l=23.085u b=0 $ 0.745 rd in three 5.93 kohm pieces
-XRd_base3 rd_e X VSS rppd w=1u l=23.085u b=0 $ 0.745 rd in three 5.93 kohm pieces
+XRd_seg0 SUM1 rd_a VSS rppd w=0.5u l=7.721u b=0 $ 0.085 rd, 4.06 kohm
+XRd_seg1 rd_a rd_b VSS rppd w=0.5u l=15.716u b=0 $ 0.17 rd, 8.12 kohm
+XRd_seg2 rd_b rd_c VSS rppd w=0.5u l=31.707u b=0 $ 0.34 rd, 16.24 kohm
+XRd_base1 rd_c rd_d VSS rppd w=0.5u l=23.085u b=0 $ 0.745 rd in three 11.86 kohm pieces
+XRd_base2 rd_d rd_e VSS rppd w=0.5u l=23.085u b=0 $ 0.745 rd in three 11.86 kohm pieces
+XRd_base3 rd_e X VSS rppd w=0.5u l=23.085u b=0 $ 0.745 rd in three 11.86 kohm pieces
 
 * rd segment switches
-Xrd_sw0_p rd_a TAU0 SUM1 SUM1 sg13_lv_pmos w=624u l=0.13u ng=96 as=120.5p ad=118.6p ps=674.1u pd=660.5u $ ron 3 % of the segment at ss_cold, well tied to the source to avoid body effect
-Xrd_sw0_n rd_a tau0_n SUM1 VSS sg13_lv_nmos w=156u l=0.13u ng=24 as=31.59p ad=29.64p ps=178.7u pd=165.1u $ quarter of the pmos, helps at low vref1 and high vdd
-Xrd_sw1_p rd_b TAU1 rd_a rd_a sg13_lv_pmos w=312u l=0.13u ng=48 as=61.23p ad=59.28p ps=343.8u pd=330.2u $ half of the seg0 switch, same ron/r
-Xrd_sw1_n rd_b tau1_n rd_a VSS sg13_lv_nmos w=78u l=0.13u ng=12 as=16.77p ad=14.82p ps=96.16u pd=82.56u $ quarter of the pmos, helps at low vref1 and high vdd
-Xrd_sw2_p rd_c TAU2 rd_b rd_b sg13_lv_pmos w=156u l=0.13u ng=24 as=31.59p ad=29.64p ps=178.7u pd=165.1u $ quarter of the seg0 switch, same ron/r
-Xrd_sw2_n rd_c tau2_n rd_b VSS sg13_lv_nmos w=39u l=0.13u ng=6 as=9.36p ad=7.41p ps=54.88u pd=41.28u $ quarter of the pmos, helps at low vref1 and high vdd
+Xrd_sw0_p rd_a TAU0 SUM1 SUM1 sg13_lv_pmos w=312u l=0.13u ng=48 as=61.23p ad=59.28p ps=343.8u pd=330.2u $ ron 3 % of the segment at ss_cold, well tied to the source to avoid body effect
+Xrd_sw0_n rd_a tau0_n SUM1 VSS sg13_lv_nmos w=78u l=0.13u ng=12 as=16.77p ad=14.82p ps=96.16u pd=82.56u $ quarter of the pmos, helps at low vref1 and high vdd
+Xrd_sw1_p rd_b TAU1 rd_a rd_a sg13_lv_pmos w=156u l=0.13u ng=24 as=31.59p ad=29.64p ps=178.7u pd=165.1u $ half of the seg0 switch, same ron/r
+Xrd_sw1_n rd_b tau1_n rd_a VSS sg13_lv_nmos w=39u l=0.13u ng=6 as=9.36p ad=7.41p ps=54.88u pd=41.28u $ quarter of the pmos, helps at low vref1 and high vdd
+Xrd_sw2_p rd_c TAU2 rd_b rd_b sg13_lv_pmos w=78u l=0.13u ng=12 as=16.77p ad=14.82p ps=96.16u pd=82.56u $ quarter of the seg0 switch, same ron/r
+Xrd_sw2_n rd_c tau2_n rd_b VSS sg13_lv_nmos w=19.5u l=0.13u ng=3 as=4.68p ad=4.68p ps=27.44u pd=27.44u $ quarter of the pmos, helps at low vref1 and high vdd
 
 * r1, 2.76 rd in pieces of 0.92 of the matching rd piece, three for each
-XR1_seg0_1 SUM1 r1_1 VSS rppd w=1u l=7.081u b=0 $ 0.085 r1, one of three 1.87 kohm pieces
-XR1_seg0_2 r1_1 r1_2 VSS rppd w=1u l=7.081u b=0 $ 0.085 r1, one of three 1.87 kohm pieces
-XR1_seg0_3 r1_2 r1_3 VSS rppd w=1u l=7.081u b=0 $ 0.085 r1, one of three 1.87 kohm pieces
-XR1_seg1_1 r1_3 r1_4 VSS rppd w=1u l=14.437u b=0 $ 0.17 r1, one of three 3.74 kohm pieces
-XR1_seg1_2 r1_4 r1_5 VSS rppd w=1u l=14.437u b=0 $ 0.17 r1, one of three 3.74 kohm pieces
-XR1_seg1_3 r1_5 r1_6 VSS rppd w=1u l=14.437u b=0 $ 0.17 r1, one of three 3.74 kohm pieces
-XR1_seg2_1 r1_6 r1_7 VSS rppd w=1u l=29.148u b=0 $ 0.34 r1, one of three 7.47 kohm pieces
-XR1_seg2_2 r1_7 r1_8 VSS rppd w=1u l=29.148u b=0 $ 0.34 r1, one of three 7.47 kohm pieces
-XR1_seg2_3 r1_8 r1_9 VSS rppd w=1u l=29.148u b=0 $ 0.34 r1, one of three 7.47 kohm pieces
-XR1_base1 r1_9 r1_10 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base2 r1_10 r1_11 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base3 r1_11 r1_12 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base4 r1_12 r1_13 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base5 r1_13 r1_14 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base6 r1_14 r1_15 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base7 r1_15 r1_16 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base8 r1_16 r1_17 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
-XR1_base9 r1_17 V1 VSS rppd w=1u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_seg0_1 SUM1 r1_1 VSS rppd w=0.5u l=7.081u b=0 $ 0.085 r1, one of three 3.74 kohm pieces
+XR1_seg0_2 r1_1 r1_2 VSS rppd w=0.5u l=7.081u b=0 $ 0.085 r1, one of three 3.74 kohm pieces
+XR1_seg0_3 r1_2 r1_3 VSS rppd w=0.5u l=7.081u b=0 $ 0.085 r1, one of three 3.74 kohm pieces
+XR1_seg1_1 r1_3 r1_4 VSS rppd w=0.5u l=14.437u b=0 $ 0.17 r1, one of three 7.47 kohm pieces
+XR1_seg1_2 r1_4 r1_5 VSS rppd w=0.5u l=14.437u b=0 $ 0.17 r1, one of three 7.47 kohm pieces
+XR1_seg1_3 r1_5 r1_6 VSS rppd w=0.5u l=14.437u b=0 $ 0.17 r1, one of three 7.47 kohm pieces
+XR1_seg2_1 r1_6 r1_7 VSS rppd w=0.5u l=29.148u b=0 $ 0.34 r1, one of three 14.94 kohm pieces
+XR1_seg2_2 r1_7 r1_8 VSS rppd w=0.5u l=29.148u b=0 $ 0.34 r1, one of three 14.94 kohm pieces
+XR1_seg2_3 r1_8 r1_9 VSS rppd w=0.5u l=29.148u b=0 $ 0.34 r1, one of three 14.94 kohm pieces
+XR1_base1 r1_9 r1_10 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base2 r1_10 r1_11 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base3 r1_11 r1_12 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base4 r1_12 r1_13 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base5 r1_13 r1_14 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base6 r1_14 r1_15 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base7 r1_15 r1_16 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base8 r1_16 r1_17 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
+XR1_base9 r1_17 V1 VSS rppd w=0.5u l=21.216u b=0 $ 0.745 r1 in nine pieces to spread its body capacitance
 
 * r1 segment switches, a third of the rd switches
-Xr1_sw0_p r1_3 TAU0 SUM1 SUM1 sg13_lv_pmos w=208u l=0.13u ng=32 as=41.47p ad=39.52p ps=233.8u pd=220.2u $ a third of xrd_sw0_p, same ron/r
-Xr1_sw0_n r1_3 tau0_n SUM1 VSS sg13_lv_nmos w=52u l=0.13u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u $ quarter of the pmos, helps at low vref1 and high vdd
-Xr1_sw1_p r1_6 TAU1 r1_3 r1_3 sg13_lv_pmos w=104u l=0.13u ng=16 as=21.71p ad=19.76p ps=123.7u pd=110.1u $ a third of xrd_sw1_p, same ron/r
-Xr1_sw1_n r1_6 tau1_n r1_3 VSS sg13_lv_nmos w=26u l=0.13u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u $ quarter of the pmos, helps at low vref1 and high vdd
-Xr1_sw2_p r1_9 TAU2 r1_6 r1_6 sg13_lv_pmos w=52u l=0.13u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u $ a third of xrd_sw2_p, same ron/r
-Xr1_sw2_n r1_9 tau2_n r1_6 VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ quarter of the pmos, helps at low vref1 and high vdd
+Xr1_sw0_p r1_3 TAU0 SUM1 SUM1 sg13_lv_pmos w=104u l=0.13u ng=16 as=21.71p ad=19.76p ps=123.7u pd=110.1u $ a third of xrd_sw0_p, same ron/r
+Xr1_sw0_n r1_3 tau0_n SUM1 VSS sg13_lv_nmos w=26u l=0.13u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u $ quarter of the pmos, helps at low vref1 and high vdd
+Xr1_sw1_p r1_6 TAU1 r1_3 r1_3 sg13_lv_pmos w=52u l=0.13u ng=8 as=11.83p ad=9.88p ps=68.64u pd=55.04u $ a third of xrd_sw1_p, same ron/r
+Xr1_sw1_n r1_6 tau1_n r1_3 VSS sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ quarter of the pmos, helps at low vref1 and high vdd
+Xr1_sw2_p r1_9 TAU2 r1_6 r1_6 sg13_lv_pmos w=26u l=0.13u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u $ a third of xrd_sw2_p, same ron/r
+Xr1_sw2_n r1_9 tau2_n r1_6 VSS sg13_lv_nmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ quarter of the pmos, helps at low vref1 and high vdd
 
 * integrator capacitor
-XC1 SUM1 V1 cap_cmim w=69.23u l=69.23u $ 7.24 pf, r1 c1 = 0.48 us, bottom plate on the driven node
+XC1 SUM1 V1 cap_cmim w=48.95u l=48.95u $ 3.62 pf, r1 c1 = 0.48 us, bottom plate on the driven node
 
 .ends stage1
