@@ -413,3 +413,84 @@ core, with the extracted csa of commit c6131fb, the decks of a code run of the p
 ``.ci/run`` then took 1582 s on a clean clone of commit 217d0cd, with the spec group at 1229 s
 in place of 1831 s and the planted faults at 280 s in place of 324 s.
 
+
+Noise margin at ff_hot
+----------------------
+
+The project's own aim for the ENC at 5 pF is at most 285 e at tt, ss_cold and ff_hot, with the
+drawn preamplifier extracted and as a schematic, so that the 300 e limit keeps a margin. Before
+the attempts below the noise bench read 296.5 e extracted and 300.7 e on the schematic at
+ff_hot (259.3 and 257.4 e at tt, 235.9 and 234.0 e at ss_cold, commit d975c54). The folded
+cascode's own sources added 130 e on the schematic: the folding sink xmn1 93 e, its gate filter
+and start-up bypass 51 e, the load 46 e, the gain boost 45 e, the load's gate filter 36 e and
+the bias mirrors and fold reference 16 e. The shares are in the note "Noise floor".
+
+The ENC figures of attempts 4 to 6, and the parts of attempt 2 said to be so, come from the
+noise analysis of the noise bench run directly on a copy of its deck, at the codes that the trim
+had chosen for the committed design (TAU 6 and gain code 1 at ff_hot), so they are schematic
+figures at fixed codes. The others are noise bench runs.
+
+1. The folding branch at half its current, with xmp3 at 90/1 µm, xmp4 at 240/1.5 µm and xmc1
+   at 100/0.5 µm, each at its former density so that every Vds of the stack stays where it
+   was, and the sink at 336/2 µm, so that the input device keeps its current and IN stays at
+   VREF1. The load's noise and the share of its gate filter fall with the load's gm. The noise
+   bench reads 291.7 e extracted and 297.0 e on the schematic at ff_hot, 256.4 and 255.0 e at
+   tt, and 233.5 and 232.4 e at ss_cold, with the same trim codes as before. The phase margin
+   at 1 pF falls from 75.4° to 69.0° at tt and ss_cold (csa_loop bench, extracted, worst of
+   codes 0, 8 and 15), and from 78.2° to 72.7° at ff_hot, because the loop gain above 20 MHz
+   rises. At ff, 85 °C and 1.08 V the ENC is 285.1 e (noise bench, extracted), where an
+   earlier run read 287.2 e ("Output-stage loop gain at the hot crossings"). The cascode margin
+   is 47.4 mV at ss_cold (xmp3, 47.5 mV before), 50.7 mV at ff_hot (xmp4, 51.6 mV before) and
+   55.5 mV at tt (csa_swing, extracted). The drop across the reset
+   at ff, 85 °C and 1.08 V is 21.1 mV, and 17.2 to 27.2 mV over 16 mismatch samples (dc
+   bench, extracted). The supply power at tt is 1.039 mW in place of 1.057 mW (power bench,
+   extracted). Start-up takes 350 µs at ss_cold and 362 µs at ff_hot against 426 and 422 µs
+   before (startup bench, schematic), and 351 and 410 µs extracted, where the CI run of commit
+   217d0cd read 438 and 468 µs. Kept.
+2. As attempt 1 with the sink's gate filter devices xfn1 and xfn2 80 µm long and the start-up
+   bypass xst 120 µm long: 294.5 e on the schematic and 289.4 e extracted at ff_hot (noise
+   bench). Start-up then took 1101 µs at ss_cold with 1 pF and 824 µs at ff_hot (startup
+   bench, schematic), over the 1000 µs row, because the sink's gate settles through the
+   slower filter. The filter alone gave 732 µs and the bypass alone 723 µs at ss_cold, for
+   2 e and 1 e of ENC at ff_hot (fixed codes). Not kept.
+3. As attempt 2 with the boost pair at 96/2 µm: the boost loop, with the smaller xmc1 gate to
+   drive, rang after each charge, and the detector pulses read 6 to 8 % high at tt, ss_cold and
+   ff_hot (the noise bench's detector capture rerun). The trim at tt then chose gain code 4
+   and the noise bench read 243.7 e on the schematic, a figure of the ringing. With xmc1 kept
+   at 200/0.5 µm, at half its density, the pulses settled, but with the 48/2 µm pair the phase
+   margin at 1 pF was 60.0° (csa_loop bench, extracted, code 15 at tt). Not kept.
+4. The load filter xfp1 to xfp3 100 µm long: 314.5 e, because the gate leakage of xmp3 across
+   the filter raised the load current. At 25 µm: 298.9 e. Not kept.
+5. The sink at L = 4 µm (624/4 µm), on a copy of attempt 3 with the sink at 348/2 µm, whose
+   noise analysis the ringing does not enter: 288.7 e against 291.9 e, because its 1/f noise
+   falls with the larger gate and its lower output conductance passes less of the boost pair's
+   noise. From the
+   2 µm diode xmnb the ratio moves with the corner: the sink carried 4 % less current at ff_hot
+   and 27 % more at ss_cold, where OUTP then sat 21 mV lower. With every mirror of IBC at 4 µm
+   (xmnb 27/4, xmn3 14/4, xat 11/4, xmg2 2.7/4 µm) the ENC was 287.0 e, but xmn2, which sets the
+   load, the boost tail and Isat, moved by +10 % at ff_hot and −9 % at ss_cold against the
+   committed design, and the NMOS row would grow by about 170 µm. Not kept.
+6. The sink filter capacitor xcfn at 100 pF in place of 50 pF: 297.4 e on the committed design.
+   Not kept, because the 50 pF is already 60 % of the cell's MIM area.
+7. Attempt 1 with 64 pole-zero copies: Csig at 84 fixed units, every unit of the trim array
+   doubled with its switches twice as wide, Rd and R1 at half their value (rppd twice as wide,
+   with the TAU switches twice as wide) and C1 at 7.24 pF, so that the gain, the time constants
+   and the pole-zero ratio stay. Rd's and R1's share at ff_hot fell from 98.6 to 69.7 e, and the
+   noise bench read 283.0 e at ff_hot, 248.6 e at tt and 229.2 e at ss_cold (extracted; the
+   drawing, 540.5 × 407.5 µm, passes DRC and LVS). The twice larger load halves the csa's loop
+   gain in band: the csa_loop deck at tt with 1 pF, rerun with the schematic csa at code 15,
+   gave 11.8 at 325 kHz in place of 22.7, with 85.3° of phase margin. The gain before trim fell
+   by 3 to 4 % (10.55, 9.66 and 8.90 mV/fC in place of 10.99, 9.99 and 9.16 at ff_hot, tt and
+   ss_cold), and the trim chose one TAU code lower at tt and ss_cold. At ss_cold it ended at
+   gain code 15 and TAU code 0 with 9.68 mV/fC, 3.2 % low, outside the row of 3 %. The
+   schematic noise bench and the other costs were not run. Not kept. The change stays in the
+   history as a commit of its own, followed by its revert.
+
+Attempt 1 is the only change kept. It leaves the ENC at ff_hot 6.7 e over the aim extracted and
+12 e on the schematic. Within sizes and bias the folded cascode's share falls from 130 to 120 e
+on the schematic, against the 106 e that the aim needs together with 64 copies. The sink's
+thermal noise, about 70 e, is set by its density, which its cascode margin at ss_hot_wcs fixes,
+and a longer sink for less 1/f noise needs every mirror of IBC at the same length (attempt 5).
+With 64 copies the ENC at ff_hot is under the aim extracted, with little margin, but the gain
+before trim and the time constant must first be centred again. The buffer inside the loop will
+move both, because it removes the csa's loss in band.
