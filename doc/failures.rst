@@ -438,10 +438,14 @@ figures at fixed codes. The others are noise bench runs.
    tt, and 233.5 and 232.4 e at ss_cold, with the same trim codes as before. The phase margin
    at 1 pF falls from 75.4° to 69.0° at tt and ss_cold (csa_loop bench, extracted, worst of
    codes 0, 8 and 15), and from 78.2° to 72.7° at ff_hot, because the loop gain above 20 MHz
-   rises. At ff, 85 °C and 1.08 V the ENC is 285.1 e (noise bench, extracted), where an
-   earlier run read 287.2 e ("Output-stage loop gain at the hot crossings"). The cascode margin
-   is 47.4 mV at ss_cold (xmp3, 47.5 mV before), 50.7 mV at ff_hot (xmp4, 51.6 mV before) and
-   55.5 mV at tt (csa_swing, extracted). The drop across the reset
+   rises. At the crossings ff_hot_low, ff_wcs and ss_hot_wcs the ENC is 285.1, 286.5 and
+   278.8 e (noise bench, extracted, benches/crossings.toml), where an earlier run read 287.2,
+   289.0 and 281.9 e ("Output-stage loop gain at the hot crossings"). The cascode margin
+   is 47.4 mV at ss_cold and ss_bcs (xmp3, 47.5 mV before), 50.7 mV at ff_hot (xmp4, 51.6 mV
+   before), 55.5 mV at tt and 48.0 mV at ss_hot_wcs (xmn1, 49.3 mV before), through 50 fC
+   (csa_swing, extracted, ss_bcs and ss_hot_wcs from a copy of signoff/csa.toml with those
+   crossings added). At ss_hot_wcs every device keeps at least 55.1 mV at rest, so the sink's
+   48.0 mV falls in the charge's transient, where the fold node dips. The drop across the reset
    at ff, 85 °C and 1.08 V is 21.1 mV, and 17.2 to 27.2 mV over 16 mismatch samples (dc
    bench, extracted). The supply power at tt is 1.039 mW in place of 1.057 mW (power bench,
    extracted). Start-up takes 350 µs at ss_cold and 362 µs at ff_hot against 426 and 422 µs

@@ -160,6 +160,9 @@ The ENC at the three CI corners, from the same runs:
      - 297.0 e
      - 291.7 e
 
+After the change the extracted csa reads 285.1 e at ff, 85 °C and 1.08 V, 286.5 e at ff_wcs and
+278.8 e at ss_hot_wcs (noise bench at the crossings of benches/crossings.toml).
+
 The front end barely moves with the input device's gate area. The device must run at the
 VREF1 replica's current density, so its current, gm, capacitance and gate current all scale
 with its width. The series terms go as (Cdet + Cin)/√Cin, flat near capacitive match and some
