@@ -79,7 +79,7 @@ schematic shaper): 20 fC at IN, gain code 8 and TAU code 3, before trim.
 ## Layout
 
 The preamplifier is drawn by `layout/csa.py` from the kit's PCells, placed and wired with
-gdstk, in 570.5 × 380.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
+gdstk, in 520.5 × 380.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
 interdigitated in one row with two dummies at each end, Cf sits at the centre of the 42 fixed
 Csig units with a ring of dummies, and the input device is drawn as two mirrored halves.
 `signoff/csa.toml` checks it with the kit's DRC deck, LVS and the phase-margin row on the
