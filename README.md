@@ -79,7 +79,7 @@ schematic shaper): 20 fC at IN, gain code 8 and TAU code 3, before trim.
 ## Layout
 
 The preamplifier is drawn by `layout/csa.py` from the kit's PCells, placed and wired with
-gdstk, in 570.5 × 388.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
+gdstk, in 520.5 × 388.3 µm. Mf, the 100 replica fingers and the 32 pole-zero copies are
 interdigitated in one row with two dummies at each end, Cf sits at the centre of the 40 fixed
 Csig units with a ring of dummies, and the input device is drawn as two mirrored halves. The
 buffer's PMOS sit in rows above the load's end of the PMOS tier. Its input pair is a
