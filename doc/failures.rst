@@ -639,3 +639,24 @@ and a longer sink for less 1/f noise needs every mirror of IBC at the same lengt
 With 64 copies the ENC at ff_hot is under the aim extracted, with little margin, but the gain
 before trim and the time constant must first be centred again. The buffer inside the loop will
 move both, because it removes the csa's loss in band.
+
+Start-up with the buffered loop
+-------------------------------
+
+With the buffer in the loop, the start-up bench read 1119 µs at ff_hot with 10 pF, over the
+1000 µs limit (sign-off run on commit ff3c539, extracted csa), and 738 µs at tt. After the
+supply ramp the buffer lifts OUTP to about 1.2 V, so Mf charges IN within about 40 µs. The
+folding sink's gate, behind its 9 MΩ and 50 pF filter, had then reached only 0.12 of its
+0.19 V, so the folded cascode balanced with IN 60 mV above its operating level. Once the sink's
+gate settled, that charge on 10 pF had to return through Mf at Isat, which took about a
+millisecond. Before the buffer, OUTP rose more slowly and IN reached its level after the sink
+had settled.
+
+The start-up bypass xst, whose gate is on the fold node, charges the sink's gate while the
+input device holds F at VDD. Its length was cut from 40 to 10 µm so that the gate settles before
+IN arrives (startup bench on the schematic with the folding branch at half current: 262 µs at
+ff_hot, 525 µs at ff, 85 °C, 1.08 V and 303 µs at ff_wcs, where 40 µm left OUTP at its floor past
+the 1.2 ms record at ff, 85 °C, 1.08 V). The bypass sits just below threshold at rest at the
+fast hot corner, so the shorter device costs noise: the ENC at ff_hot on the schematic went
+from 296.9 e at 40 µm to 297.9 e at 20 µm, 298.7 e at 14 µm and 299.7 e at 10 µm (noise bench).
+At 14 µm the start-up at ff, 85 °C, 1.08 V read 877 µs and at 20 µm it missed, so 10 µm was kept.

@@ -570,8 +570,8 @@ CLAMPS = [
 PMOS_FILTER = [("xfp1", 50, ("fp1", "VSS", "vpb")), ("xfp2", 50, ("fp2", "VSS", "fp1")),
                ("xfp3", 50, ("vpbf", "VSS", "fp2")), ("xsp", 10, ("vpb", "pl", "vpbf"))]
 NMOS_FILTER = [("xfn1", 40, ("fn1", "vgn", "IBC")), ("xfn2", 40, ("vnb", "vgn", "fn1")),
-               ("xst", 40, ("vnb", "F", "IBC")), ("xff1", 25, ("ff1", "vgn", "vfraw")),
-               ("xff2", 25, ("vfref", "vgn", "ff1"))]
+               ("xff1", 25, ("ff1", "vgn", "vfraw")), ("xff2", 25, ("vfref", "vgn", "ff1")),
+               ("xst", 10, ("vnb", "F", "IBC"))]
 # fold reference: 17 units from VREF1 to VSS, vfraw after the eleventh
 DIVIDER = 17
 DIVIDER_TAPS = {0: "VREF1", 11: "vfraw", 17: "VSS"}
@@ -714,8 +714,11 @@ def build():
     # NMOS tier, as tall as the upright fold-reference units at its end
     ptap_high = lower.bottom - 3.0
     nmos_base = ptap_high - 23.0
-    stack = [(name, nets) for name, _, nets in NMOS_FILTER]
+    stack = [(name, nets) for name, _, nets in NMOS_FILTER if name != "xst"]
     stack += [(name, nets) for name, _, _, _, nets in NMOS_LONG]
+    # the short start-up bypass sits second to last, where its drain riser and the tie's
+    # contact bars below clear the others
+    stack.insert(len(stack) - 1, next((name, nets) for name, _, nets in NMOS_FILTER if name == "xst"))
     right, height, free = tier(drawing, lower, cells, NMOS, stack, left, nmos_base, down=False)
     nmos_right = divider(drawing, lower, cells["xrf"], right + 1.0, nmos_base + 0.8, DIVIDER,
                          DIVIDER_TAPS)

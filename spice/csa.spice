@@ -57,8 +57,10 @@ xfn1 IBC vgn fn1 VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98
 xfn2 fn1 vgn vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcfn vnb VSS cap_cmim w=182.6u l=182.6u $ 50 pf, the filter's own noise in band falls with its capacitance
 * start-up bypasses of the two slow filters, off once the fold node and the load's drain settle
-* xst is long because the fast hot corner leaves it only just below threshold at rest, where it adds to the filter's noise
-xst IBC F vnb VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate on F, which sits at vdd until the sink conducts
+* xst must charge the sink's gate before IN reaches its level, because the buffered loop charges IN
+* within about 40 us, and a weak sink then leaves IN high, to be returned at Isat through 10 pF.
+* At rest it sits just below threshold at the fast hot corner, where it adds to the filter's noise.
+xst IBC F vnb VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gate on F, which sits at vdd until the sink conducts, 2.8 e at ff_hot
 xsp vpbf pl vpb VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, a small current is enough for 16 pf
 xfp1 vpb VSS fp1 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ three in triode, about 30 mohm
 xfp2 fp1 VSS fp2 VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
