@@ -6,7 +6,9 @@ a second review of the plan added three cases (R1 to R3). Each finding is kept h
 fix and with the bench or run that covers it. Rows of the project's own sign-off configuration
 (``reset_drop``, ``baseline``, ``stage1_headroom``, ``cal_width``, ``stage_saturation``,
 ``undershoot_small``, ``undershoot_small_mismatch``, ``tail``, ``tail_small``,
-``shaper1_loop_gain``, ``shaper2_loop_gain``, ``csa_loop_gain``, ``csa_loop_phase``) carry the findings that have no row of the specification. Where no test exists yet the entry says so, and the item is listed in
+``shaper1_loop_gain``, ``shaper2_loop_gain``, ``csa_loop_gain``, ``csa_loop_phase``,
+``gain_trimmed_1p``, ``gain_trimmed_10p``, ``recovery``, ``enc_margin``, and ``buffer_margin``
+of the preamplifier's own configuration) carry the findings that have no row of the specification. Where no test exists yet the entry says so, and the item is listed in
 ``signoff/pending``.
 
 .. list-table::
