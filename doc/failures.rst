@@ -660,6 +660,6 @@ the 1.2 ms record at ff, 85 °C, 1.08 V). The bypass sits just below threshold a
 fast hot corner, so the shorter device costs noise: the ENC at ff_hot on the schematic went
 from 296.9 e at 40 µm to 297.9 e at 20 µm, 298.7 e at 14 µm and 299.7 e at 10 µm (noise bench).
 At 14 µm the start-up at ff, 85 °C, 1.08 V read 877 µs and at 20 µm it missed, so 10 µm was kept.
-An earlier 10 µm bypass had cost about 60 e (note "Preamplifier bias and the reset reference",
-item 5), when the filters still took their gates from VDD. With the filters' gates on the low
-bias the bypass sits further below threshold at rest, and the cost is the 2.8 e above.
+A 10 µm bypass on a former preamplifier had cost about 60 e (note "Preamplifier bias and the
+reset reference", item 5). On the present preamplifier the noise bench reads the 2.8 e above,
+and the cause of the difference was not traced.
