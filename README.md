@@ -3,7 +3,9 @@
 nepshaper is the analog channel of a multichannel radiation-detector readout ASIC on IHP
 SG13G2, built from sg13_lv MOS at 1.2 V. A PMOS-input folded-cascode charge-sensitive
 preamplifier integrates the detector charge on a 250 fF cap_cmim, with a continuous MOS reset
-whose saturation current is set by a replica referred to IN through a small follower.
+whose saturation current is set by a replica referred to IN through a small follower. A
+unity-gain buffer inside its loop drives OUTP, so that the pole-zero network and the shaper's
+input do not load the folded cascode and the gain holds from 1 to 10 pF of detector.
 Thirty-two copies of the reset device across a scaled capacitor cancel the preamplifier's slow
 decay, and a CR-RC² shaper with a 4-bit gain trim and a 3-bit time-constant trim gives a
 semi-Gaussian pulse of 10 mV/fC and 1 µs peaking time. The channel takes positive charge at IN
