@@ -41,10 +41,15 @@ WORDS = {
     "stage_saturation": ("Smallest Vds − Vdsat in the shaper", "rest and 50 fC"),
     "cal_width": ("Test pulse after a short CAL", "2 µs against 100 µs CAL, 20 µs apart"),
     "model_gain": ("Model gain against the transistors", "Verilog-A model"),
+    "enc_margin": ("ENC, project's own margin", "5 pF, 1 µs, codes trimmed"),
+    "gain_trimmed_1p": ("Gain after trim, 1 pF detector", "20 fC, codes trimmed with 5 pF"),
+    "gain_trimmed_10p": ("Gain after trim, 10 pF detector", "20 fC, codes trimmed with 5 pF"),
+    "gain_cdet_spread": ("Spread of the trimmed gain", "1, 5 and 10 pF, share of the gain at 5 pF"),
+    "recovery": ("Pulse after opposite charge", "20 fC 20 µs after −50 fC, against a lone 20 fC"),
 }
 
 # rows that repeat the figure of a row above with another limit
-SAME_FIGURE = {"enc_stretch": "enc", "gain_trimmed_stretch": "gain_trimmed",
+SAME_FIGURE = {"enc_stretch": "enc", "enc_margin": "enc", "gain_trimmed_stretch": "gain_trimmed",
                "function_typical": "gain_pretrim", "function_corners": "gain_pretrim"}
 
 UNITS = {"us": "µs", "deg": "°", "": "", "e": "e rms"}
@@ -129,6 +134,8 @@ def table(values_path):
         for other, target in SAME_FIGURE.items():
             if target == name and other in rows:
                 limits += limit(rows[other])
+                if not rows[other].get("stretch") and misses(rows[other], numbers):
+                    unmet.append(f"{parameter} against {', '.join(limit(rows[other]))}")
         parameter, condition = WORDS.get(name, (row.get("about", name), ""))
         # the values file marks a row "schematic" whenever its bench holds any cell without a
         # layout, which every bench of the channel does, so it cannot tell an extracted csa
