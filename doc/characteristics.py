@@ -131,12 +131,12 @@ def table(values_path):
             typical_text = ""
         single = len(entries) == 1
         limits = limit(row)
+        parameter, condition = WORDS.get(name, (row.get("about", name), ""))
         for other, target in SAME_FIGURE.items():
             if target == name and other in rows:
                 limits += limit(rows[other])
                 if not rows[other].get("stretch") and misses(rows[other], numbers):
                     unmet.append(f"{parameter} against {', '.join(limit(rows[other]))}")
-        parameter, condition = WORDS.get(name, (row.get("about", name), ""))
         # the values file marks a row "schematic" whenever its bench holds any cell without a
         # layout, which every bench of the channel does, so it cannot tell an extracted csa
         source = "model" if row.get("figure", "").startswith("model.") else "extracted csa"
