@@ -314,7 +314,10 @@ failures note, "Buffer inside the preamplifier's loop"), so no further review wa
      - ``csa_swing`` of ``signoff/csa.toml`` prints the buffer's smallest Vds − Vdsat at rest
        and through 50 fC (row ``buffer_margin``, at least 50 mV) and through 50 fC of the
        opposite sign (``buffer_margin_opposite_mv``, printed). ``recovery`` bench, row
-       ``recovery``: 20 fC 20 µs after −50 fC within 2 % of a lone 20 fC.
+       ``recovery``: 20 fC 20 µs after −50 fC within 2 % of a lone 20 fC. CI run of commit
+       564eb71, extracted: buffer margin 64.2, 61.9 and 55.2 mV at tt, ss_cold and ff_hot, and
+       −89.8, −78.1 and −103.3 mV with opposite charge, which is listed in ``signoff/pending``;
+       recovery within 0.07 %.
    * - DR15
      - serious
      - A loop-gain budget of 20 at 325 kHz with 10 pF puts the crossover with 1 pF at 26 to
@@ -329,4 +332,7 @@ failures note, "Buffer inside the preamplifier's loop"), so no further review wa
        10 pF) and ``csa_loop_phase`` (at most 20° from −90° with 1 and 10 pF), and the
        phase-margin rows. ``trim`` bench, rows ``gain_trimmed_1p`` and ``gain_trimmed_10p``
        (9.7 to 10.3 mV/fC with the codes trimmed at 5 pF), and the stretch row
-       ``gain_cdet_spread`` for the 1 % aim.
+       ``gain_cdet_spread`` for the 1 % aim. CI run of commit 564eb71, extracted: loop gain
+       13.4, 14.7 and 12.0 at tt, ss_cold and ff_hot with 10 pF, phase at most 9.3° from −90°,
+       phase margin at least 60.3°, trimmed gain 9.88 to 10.07 mV/fC at 1 and 10 pF, spread at
+       most 0.5 %.

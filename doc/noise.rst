@@ -134,7 +134,13 @@ their nets, and each sum is within 0.5 % of the bench's ENC.
      - 297.0 e
      - 291.7 e
 
-The ENC at the three CI corners, from the same runs:
+With the buffer in the preamplifier's loop and the start-up bypass xst at 10 µm, the CI run of
+commit 564eb71 reads 258.0, 235.2 and 295.9 e at tt, ss_cold and ff_hot (extracted), and the
+noise bench on the schematic at ff_hot reads 299.7 e (run outside CI on commit 3646c5a's
+circuit). The bypass costs 2.8 e at ff_hot (design failures note, "Start-up with the buffered
+loop"). The shares below were not grouped again on the buffered preamplifier.
+
+The ENC at the three CI corners, from the runs before the buffer:
 
 .. list-table::
    :header-rows: 1

@@ -28,42 +28,49 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of
-commit 217d0cd, with the drawn preamplifier extracted and the shaper, trim array, bias block
-and injector as schematics; the model row compares the Verilog-A model with that channel.
-The tables are left in build/signoff/nepshaper/spec/table.md and values.csv. Every row of the
-channel's configuration `signoff/nepshaper.toml` is met. The drawn preamplifier's own
-configuration, `signoff/csa.toml`, passes DRC, LVS, its phase margin and its planted fault,
-and ends in `SIGNOFF OPEN` because its cascode margin row misses at ss_cold. That row and the
-other open budgets stand in `signoff/pending`, which CI prints.
+commit 564eb71 with an empty HOME, with the drawn preamplifier extracted and the shaper, trim
+array, bias block and injector as schematics; the model row compares the Verilog-A model with
+that channel. The tables are left in build/signoff/nepshaper/spec/table.md and values.csv. Every
+row of the specification is met. Both configurations end in `SIGNOFF OPEN`: the channel's on
+the project's own ENC aim of 285 e (295.9 e at ff_hot), and the preamplifier's own
+configuration, `signoff/csa.toml`, on its cascode margin at ss_cold, after it passes DRC, LVS,
+its phase margin, its buffer margin and its planted fault. Those items and the other open
+budgets stand in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 259.3 e | 235.9 e | 296.5 e |
-| gain after trim | 10 mV/fC ± 3 % | 9.95 | 10.04 | 9.95 |
-| gain before trim, middle codes | 8 to 12 mV/fC | 9.97 | 9.14 | 10.89 |
-| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.034 to 1.043 | 1.040 to 1.050 | 0.999 to 1.008 |
-| integral nonlinearity, 0 to 50 fC | ≤ 1 % | 0.12 % | 0.20 % | 0.10 % |
-| undershoot at 50 fC | ≤ 2 % | 0.03 % | 0.16 % | 0.00 % |
-| undershoot at 50 fC, 16 mismatch samples | ≤ 2 % | 0.17 % | | |
-| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 75.4° | 75.3° | 78.2° |
-| first-stage phase margin | ≥ 45° | 58.2° | 62.1° | 54.1° |
+| ENC at 5 pF, 1 µs, estimate from .noise | ≤ 300 e | 258.0 e | 235.2 e | 295.9 e |
+| gain after trim, 5 pF | 10 mV/fC ± 3 % | 9.90 | 9.90 | 10.05 |
+| gain after trim, 1 pF, codes trimmed at 5 pF | 9.7 to 10.3 | 9.92 | 9.92 | 10.07 |
+| gain after trim, 10 pF, codes trimmed at 5 pF | 9.7 to 10.3 | 9.88 | 9.88 | 10.03 |
+| gain before trim, middle codes | 8 to 12 mV/fC | 9.72 | 8.85 | 10.75 |
+| peaking time, all 16 gain codes | 0.8 to 1.2 µs | 1.008 to 1.011 | 1.015 to 1.019 | 1.037 to 1.040 |
+| integral nonlinearity, 0 to 50 fC | ≤ 1 % | 0.13 % | 0.21 % | 0.12 % |
+| undershoot at 50 fC | ≤ 2 % | 0.00 % | 0.09 % | 0.00 % |
+| undershoot at 50 fC, 16 mismatch samples | ≤ 2 % | 0.10 % | | |
+| preamplifier phase margin, 1 to 10 pF | ≥ 55° | 60.3° | 61.1° | 60.4° |
+| preamplifier loop gain at 325 kHz, 10 pF | ≥ 10 | 13.4 | 14.7 | 12.0 |
+| preamplifier loop phase at 325 kHz from −90°, 1 and 10 pF | ≤ 20° | 8.8° | 9.3° | 8.2° |
+| first-stage phase margin | ≥ 45° | 58.2° | 62.1° | 54.0° |
 | output-stage phase margin, 2 pF | ≥ 45° | 55.7° | 57.6° | 54.0° |
-| supply power, idle | ≤ 1.5 mW | 1.057 mW | | |
-| start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 291 µs | 438 µs | 468 µs |
-| model gain against the transistors, 20 fC | ≤ 2 % | 0.78 % | 0.51 % | 0.87 % |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
-| chcfg routed: worst slack, violations | ≥ 0 ns, 0 | 0.083 ns, 0 | | |
-| undershoot at 2 fC | ≤ 2 % | 0.03 % | 0.74 % | 0.00 % |
-| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.66 % | | |
-| first-stage loop gain at 325 kHz | ≥ 50 | 68.0 | 77.1 | 54.9 |
+| supply power, idle | ≤ 1.5 mW | 1.154 mW | | |
+| start-up, OUT, OUTP and VREF1 settled, 1 and 10 pF | ≤ 1000 µs | 183 µs | 290 µs | 305 µs |
+| model gain against the transistors, 20 fC | ≤ 2 % | 0.76 % | 0.40 % | 1.00 % |
+| undershoot at 2 fC | ≤ 2 % | 0.00 % | 0.38 % | 0.01 % |
+| undershoot at 2 fC, 16 mismatch samples | ≤ 2 % | 0.39 % | | |
+| tail either way at 50 fC, from 6 peaking times | ≤ 2 % | 0.09 % | 0.09 % | 0.25 % |
+| tail either way at 2 fC, from 6 peaking times | ≤ 2 % | 0.32 % | 0.38 % | 1.05 % |
+| 20 fC 20 µs after −50 fC, against a lone 20 fC | ≤ 2 % | 0.07 % | 0.07 % | 0.06 % |
+| first-stage loop gain at 325 kHz | ≥ 50 | 66.4 | 75.6 | 53.6 |
 | output-stage loop gain at 325 kHz | ≥ 50 | 70.2 | 72.1 | 68.0 |
-| drop across the reset, idle | ≤ 30 mV | 10.4 mV | 7.0 mV | 9.0 mV |
-| drop across the reset at 1.08 V, 16 mismatch samples | ≤ 30 mV | | | 18.6 to 26.9 mV |
-| OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 24.1 mV | 20.1 mV | 30.0 mV |
-| first-stage headroom at 50 fC | ≥ 150 mV | 291 mV | 358 mV | 208 mV |
-| smallest Vds − Vdsat in the shaper stages, 50 fC | ≥ 50 mV | 137.0 mV | 111.1 mV | 53.0 mV |
-| smallest Vds − Vdsat of the preamplifier's folded cascode, 50 fC | ≥ 50 mV | 55.6 mV | 47.5 mV | 51.6 mV |
-| test pulse after a short CAL | ≤ 0.5 % | 0.002 % | 0.012 % | 0.002 % |
+| drop across the reset, idle | ≤ 30 mV | 10.1 mV | 6.8 mV | 8.7 mV |
+| drop across the reset at 1.08 V, 16 mismatch samples | ≤ 30 mV | | | 18.5 to 24.9 mV |
+| OUT at rest against 0.7 VDD, 1.08 to 1.32 V | ≤ 50 mV | 23.5 mV | 19.6 mV | 29.5 mV |
+| first-stage headroom at 50 fC | ≥ 150 mV | 290 mV | 357 mV | 203 mV |
+| smallest Vds − Vdsat in the shaper stages, 50 fC | ≥ 50 mV | 136.9 mV | 118.3 mV | 53.0 mV |
+| smallest Vds − Vdsat of the preamplifier's folded cascode, 50 fC | ≥ 50 mV | 55.5 mV | 47.4 mV | 51.7 mV |
+| smallest Vds − Vdsat of the preamplifier's buffer, 50 fC | ≥ 50 mV | 64.2 mV | 61.9 mV | 55.2 mV |
+| test pulse after a short CAL | ≤ 0.5 % | 0.075 % | 0.072 % | 0.066 % |
 
 The logic and flow rows sit at one corner, because the RTL and the kit's own Liberty corners
 carry them. The rows from the 2 fC undershoot down are rows of the project's own that carry
@@ -71,7 +78,7 @@ findings of the design review (Design review); the cascode margin belongs to the
 preamplifier's configuration and misses at ss_cold. The noise shares and the floor that the
 front end sets are in the note "Noise floor". Every row was also run once outside CI at seven
 crossings of the supply, temperature and passive ranges, with the extracted preamplifier, and
-is met there (note "Crossings"). CI took 1582 s on 8 cores, within its 30-minute aim.
+every row but the project's 285 e aim is met there (note "Crossings", run on commit 3646c5a). CI took 2239 s on 8 cores, over its 30-minute aim, which is listed.
 
 ![Output pulse](doc/channel_pulse.png)
 
