@@ -8,11 +8,11 @@ xm1b F IN VDD VDD sg13_lv_pmos w=180u l=0.5u ng=9 as=37.2p ad=37.2p ps=203.7u pd
 
 * folding sink and cascode
 xmn1 F vnb VSS VSS sg13_lv_nmos w=336u l=2u ng=28 as=67.44p ad=63.84p ps=371.2u pd=346.6u $ 215 ua, low vdsat leaves the cascode room at full scale on 1.08 v
-xmc1 Y vcn F VSS sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ wide for a low vgs under the boost pair and a low vdsat
+xmc1 Y vcn F VSS sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ the folding branch's 12 ua at the former density, a low vgs under the boost pair and a low vdsat
 
 * cascoded load
 xmp3 pl vpbf VDD VDD sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u $ 12 ua against the load's own noise, at half the first load density for a low vdsat, the fast hot corner leaves the load stack 0.37 v
-xmp4 Y vcp pl VDD sg13_lv_pmos w=240u l=1.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ wide for a low vdsat in the 0.37 v of the fast hot corner, long so that its vsg tracks xmpcb's over the corners
+xmp4 Y vcp pl VDD sg13_lv_pmos w=240u l=1.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ xmp3's current at the former density, wide for a low vdsat in the 0.37 v of the fast hot corner, long so that its vsg tracks xmpcb's over the corners
 
 * bias from the 10 ua pin current
 xmnb IBC IBC VSS VSS sg13_lv_nmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ diode at the sink density
