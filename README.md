@@ -115,7 +115,7 @@ capacitance.
 | TRIM[3:0] | digital input | gain code, static |
 | TAU[2:0] | digital input | time-constant code, static |
 | CAL | digital input | test-charge strobe, the rising edge injects |
-| VCALH, VCALL | analog input | test-charge levels |
+| VCALH, VCALL | analog input | test-charge levels; VCALL must be quiet while CAL is low, because Cinj then ties it to IN (the ENC figures are for VCALL driven through 200 Ω with 10 pF to VSS) |
 | CMON | analog | capacitance monitor of the injector |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
